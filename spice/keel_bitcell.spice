@@ -1,0 +1,26 @@
+* ============================================================================
+* keel_bitcell.spice   Six-transistor cell with symmetric halves
+* ============================================================================
+
+.subckt keel_bitcell wl bl blb vdda vss
+
+* cross-coupled pair
+* pull-up at minimum size, PU/PG = 1.0, for a large Vt spread in the offset
+xpu_q   q  qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xpu_qb  qb q  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* pull-down 0.64 um against the 0.42 um pass gate, cell ratio 1.52 for read stability
+xpd_q   q  qb vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+xpd_qb  qb q  vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1728 as=0.1728 pd=1.82 ps=1.82
+
+* pass gates
+* minimum width, so the half-selected read bump stays near 0.3 V
+xpg_q   bl  wl q  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xpg_qb  blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+
+* estimated wire loads, explicit C
+* 1.6 um of metal 1 bitline and 2.4 um of poly and metal 1 wordline in each cell
+cbl   bl  vss 0.35f
+cblb  blb vss 0.35f
+cwl   wl  vss 0.5f
+
+.ends keel_bitcell
