@@ -163,10 +163,62 @@ def read_deck():
 
 
 # ----------------------------------------------------------------------------
+# Standby bench
+# ----------------------------------------------------------------------------
+
+STANDBY_WINDOW = (60, 100)
+
+
+def standby_deck():
+    steps = macro.levels([], wake_drop=False, func=False)
+    steps["wake"] = [(0.0, 0), (1.0, 0)]
+    lines = ["KEEL standby bench: clamp discharge and power-down current", ""]
+    lines += banner("standby.sp", "Whole macro entering power-down from a charged array", "")
+    lines += [".include ../build/logic/keel_logic.spice",
+              ".include ../spice/keel_column.spice",
+              ".include ../spice/keel_rwslice.spice",
+              ".include ../spice/keel_array.spice",
+              ".include ../spice/keel_macro.spice", "",
+              "vsupply vdd   0 {vdd}",
+              "vbench  vddb  0 {vdd}", "",
+              f"xmacro {MACRO_PORTS} vdd 0 keel_macro", "",
+              "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), "",
+              "* three clock edges, then the clock stops",
+              f"vclk clk_in 0 {clock_steps(3)}",
+              "xbclk clk_in 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2", "",
+              "* inputs", *inputs(steps), "", "* cells and VDDA charged as in READY"]
+    cells = read_cells()
+    for row in range(signature.ROWS):
+        for column in range(signature.COLUMNS):
+            high = cells[row][column]
+            node = f"xmacro.xarray.xcol{column}.xbit{row}"
+            lines.append(f".ic v({node}.q)={'{vdd}' if high else 0} v({node}.qb)={0 if high else '{vdd}'}")
+    lines += [".ic v(xmacro.vdda)={vdd}", "",
+              f".tran 100p {STANDBY_WINDOW[1]}n", "",
+              "* clamp discharge, VDDA and the high node of a cell below 50 mV",
+              ".meas tran clamp_on when v(xmacro.clamp)='vdd/2' rise=1",
+              ".meas tran vdda_low when v(xmacro.vdda)=0.05 fall=1",
+              ".meas tran node_low when v(xmacro.xarray.xcol1.xbit0.q)=0.05 fall=1",
+              ".meas tran discharge_ns param='(max(vdda_low, node_low) - clamp_on)*1e9'", "",
+              "* power-down current with the clock stopped",
+              f".meas tran supply_a avg i(vsupply) from={STANDBY_WINDOW[0]}n to={STANDBY_WINDOW[1]}n",
+              ".meas tran powerdown_ua param='-supply_a*1e6'", "", ".end"]
+    return lines
+
+
+def clock_steps(count):
+    steps = [(0.0, 0)]
+    for number in range(count):
+        steps += [(macro.edge(number) - EDGE_NS / 2, 1), (macro.edge(number) + macro.PERIOD_NS / 2 - EDGE_NS / 2, 0)]
+    return pwl(steps)
+
+
+# ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
 
-FILES = {"benches/dies.spice": dies, "benches/macro.sp": macro_deck, "benches/read.sp": read_deck}
+FILES = {"benches/dies.spice": dies, "benches/macro.sp": macro_deck, "benches/read.sp": read_deck,
+         "benches/standby.sp": standby_deck}
 
 
 def main():

@@ -1,0 +1,93 @@
+#!/usr/bin/env bash
+# ============================================================================
+# logic_bench.sh         RTL model bench and gate-level reset test
+# ============================================================================
+
+set -u
+
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+    work="$(realpath -m "$SIGNOFF_DIR")/logic"
+else
+    work="$root/build/logic_bench"
+fi
+cd "$root"
+
+fail() {
+    echo "logic_bench: $*" >&2
+    exit 1
+}
+
+# read_figure LOG NAME prints the value of 'logic_xx_tb: NAME = N'
+read_figure() {
+    sed -n "s/^logic[a-z_]*: $2 = \([0-9-][0-9]*\)\$/\1/p" "$1" | tail -n 1
+}
+
+# ----------------------------------------------------------------------------
+# Tools and sources
+# ----------------------------------------------------------------------------
+
+for tool in make yosys python3 iverilog vvp timeout; do
+    command -v "$tool" >/dev/null 2>&1 || fail "missing tool: $tool"
+done
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+cell_models="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+for model in primitives.v sky130_fd_sc_hd.v; do
+    [ -f "$cell_models/$model" ] || fail "missing kit Verilog model $cell_models/$model"
+done
+
+rm -rf "$work"
+mkdir -p "$work" || fail "cannot create $work"
+
+make --no-print-directory logic >"$work/make.log" 2>&1 \
+    || fail "make logic failed, see $work/make.log"
+[ -f build/logic/keel_logic.v ] || fail "make logic left no build/logic/keel_logic.v"
+
+# ----------------------------------------------------------------------------
+# RTL against the cycle model
+# ----------------------------------------------------------------------------
+
+iverilog -g2012 -o "$work/rtl_tb.vvp" \
+    benches/logic/keel_logic_tb.sv rtl/keel_sequencer.sv rtl/keel_access.sv rtl/keel_logic.sv \
+    >"$work/rtl_compile.log" 2>&1 \
+    || fail "RTL bench compile failed, see $work/rtl_compile.log"
+
+timeout 600 vvp -n "$work/rtl_tb.vvp" >"$work/rtl_tb.log" 2>&1 \
+    || fail "RTL bench did not finish, see $work/rtl_tb.log"
+grep -q '^logic_tb: done$' "$work/rtl_tb.log" \
+    || fail "RTL bench did not finish, see $work/rtl_tb.log"
+
+failures="$(read_figure "$work/rtl_tb.log" failures)"
+checks="$(read_figure "$work/rtl_tb.log" checks)"
+[ -n "$failures" ] || fail "no failure count in $work/rtl_tb.log"
+[ -n "$checks" ] && [ "$checks" -gt 0 ] || fail "RTL bench ran no checks, see $work/rtl_tb.log"
+
+# ----------------------------------------------------------------------------
+# Gate-level reset and wake
+# ----------------------------------------------------------------------------
+
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/gl_tb.vvp" \
+    benches/logic/keel_logic_gl_tb.sv build/logic/keel_logic.v \
+    "$cell_models/primitives.v" "$cell_models/sky130_fd_sc_hd.v" \
+    >"$work/gl_compile.log" 2>&1 \
+    || fail "gate-level bench compile failed, see $work/gl_compile.log"
+
+timeout 600 vvp -n "$work/gl_tb.vvp" >"$work/gl_tb.log" 2>&1 \
+    || fail "gate-level bench did not finish, see $work/gl_tb.log"
+grep -q '^logic_gl_tb: done$' "$work/gl_tb.log" \
+    || fail "gate-level bench did not finish, see $work/gl_tb.log"
+
+unknown="$(read_figure "$work/gl_tb.log" unknown_outputs)"
+ready_edges="$(read_figure "$work/gl_tb.log" ready_edges)"
+mode_cycles="$(read_figure "$work/gl_tb.log" mode_cycles)"
+[ -n "$unknown" ] || fail "no unknown output count in $work/gl_tb.log"
+
+# The wake half of the test only counts if the netlist reached READY and mode
+[ "$ready_edges" = "3" ] \
+    || fail "gate-level wake gave ready ${ready_edges:-?} edges after wake, expected 3"
+[ -n "$mode_cycles" ] && [ "$mode_cycles" -gt 0 ] \
+    || fail "gate-level wake never set mode, see $work/gl_tb.log"
+
+echo "failures = $failures"
+echo "unknown_outputs = $unknown"
+exit 0

@@ -1,0 +1,38 @@
+// ============================================================================
+// keel_access.sv         Access input registers and write lock
+// ============================================================================
+
+module keel_access (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       ce,
+  input  logic       we,
+  input  logic [5:0] addr,
+  input  logic [3:0] din,
+  input  logic       ready,
+  input  logic       mode,
+  output logic       rd,
+  output logic       wr,
+  output logic [3:0] row,
+  output logic [1:0] col,
+  output logic [3:0] dq
+);
+
+  // Writes need functional mode, so the signature survives until it is read
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      row <= '0;
+      col <= '0;
+      dq  <= '0;
+      rd  <= 1'b0;
+      wr  <= 1'b0;
+    end else begin
+      row <= addr[5:2];
+      col <= addr[1:0];
+      dq  <= din;
+      rd  <= ce & ~we & ready;
+      wr  <= ce & we & ready & mode;
+    end
+  end
+
+endmodule
