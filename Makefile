@@ -6,6 +6,11 @@ PYTHON     ?= python3
 YOSYS      ?= yosys
 
 LOGIC_DIR  := build/logic
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# A four-die wake takes 5.6 GB, so parallel simulations are counted by memory
+MEMORY_GB  := $(shell awk '/MemAvailable/ {print int($$2 / 1048576)}' /proc/meminfo)
+JOBS       := $(shell n=$$(( $(MEMORY_GB) / 6 )); c=$$(nproc); [ $$n -lt 1 ] && n=1; [ $$n -gt $$c ] && n=$$c; echo $$n)
 LOGIC_RTL  := rtl/keel_sequencer.sv rtl/keel_access.sv rtl/keel_logic.sv
 LOGIC_LIB   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
@@ -28,7 +33,20 @@ LOGIC_YOSYS = \
 	write_json $(LOGIC_DIR)/keel_logic.json; \
 	write_verilog -noattr -noexpr $(LOGIC_DIR)/keel_logic.v
 
-.PHONY: logic logic-bench clean check-pdk
+.PHONY: all deps logic logic-bench benches wake test clean check-pdk
+
+# ----------------------------------------------------------------------------
+# Everything from source
+# ----------------------------------------------------------------------------
+
+all: deps logic benches
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -46,6 +64,29 @@ $(LOGIC_DIR)/keel_logic.spice: $(LOGIC_DIR)/keel_logic.json keel/gatenetlist.py
 logic-bench:
 	bash benches/logic_bench.sh
 
+# ----------------------------------------------------------------------------
+# Generated bench decks
+# ----------------------------------------------------------------------------
+# The decks are committed. This target rewrites them, and git diff shows any
+# drift from their generator.
+
+benches: deps
+	$(PYTHON) benches/generate.py
+
+# ----------------------------------------------------------------------------
+# Main job and tests
+# ----------------------------------------------------------------------------
+
+wake: deps
+	rm -rf build/signoff/wake
+	signoff sim signoff/keel.toml signature --corner tt_025C_1v80 --samples 2 --out build/signoff/wake
+	$(PYTHON) -m keel.signature build/signoff/wake/spec/signature/*/signature.txt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(LOGIC_LIB)" || { echo "missing Liberty $(LOGIC_LIB)" >&2; exit 1; }
@@ -55,4 +96,4 @@ check-pdk:
 # ----------------------------------------------------------------------------
 
 clean:
-	rm -rf build
+	rm -rf build/logic build/logic_bench build/signoff build/deps.stamp

@@ -28,4 +28,9 @@ xbpre    pre_in   0 0 vdd vdd pre_n   sky130_fd_sc_hd__buf_2
 
 .tran 100p 45n
 
+* soft-start ramp of VDDA, 10 % to 90 %
+.meas tran ramp_start when v(xdie0.vdda)='0.1*vdd' rise=1
+.meas tran ramp_end   when v(xdie0.vdda)='0.9*vdd' rise=1
+.meas tran ramp_ns    param='(ramp_end - ramp_start)*1e9'
+
 .end

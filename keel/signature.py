@@ -4,6 +4,7 @@
 
 import itertools
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -101,3 +102,19 @@ def mean_pairwise_hamming(dies):
     if len(dies) < 2:
         raise SignatureError("a pairwise distance needs two dies or more")
     return float(np.mean([hamming_fraction(a, b) for a, b in itertools.combinations(dies, 2)]))
+
+
+def main(paths):
+    if not paths:
+        raise SystemExit("usage: python3 -m keel.signature FILE ...")
+    for path in paths:
+        try:
+            dies = read(path)
+        except SignatureError as error:
+            raise SystemExit(f"signature: {error}") from None
+        for number, bits in enumerate(dies):
+            print(f"{path} die {number}: {to_hex(bits)}  ones fraction {ones_fraction(bits):.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -27,8 +27,8 @@ xcld_n   clamp_g clamp_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as
 * Header fingers
 * ----------------------------------------------------------------------------
 
-* soft start, long channel so VDDA ramps over about 4 ns into the array
-xsoft    vdda soft_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* soft start, long channel so VDDA ramps over about 6 ns into the array
+xsoft    vdda soft_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * main fingers, 4 x 4 um, for the functional peak current
 xmain0   vdda main_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
