@@ -157,7 +157,7 @@ def read_deck():
             high = cells[row][column]
             node = f"xarray.xcol{column}.xbit{row}"
             lines.append(f".ic v({node}.q)={'{vdd}' if high else 0} v({node}.qb)={0 if high else '{vdd}'}")
-    lines += ["", f".tran 100p {stop:g}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", f".tran 0.5n {stop:g}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata read.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3)", ".endc", "", ".end"]
     return lines
 
@@ -194,7 +194,7 @@ def standby_deck():
             node = f"xmacro.xarray.xcol{column}.xbit{row}"
             lines.append(f".ic v({node}.q)={'{vdd}' if high else 0} v({node}.qb)={0 if high else '{vdd}'}")
     lines += [".ic v(xmacro.vdda)={vdd}", "",
-              f".tran 100p {STANDBY_WINDOW[1]}n", "",
+              f".tran 0.5n {STANDBY_WINDOW[1]}n", "",
               "* clamp discharge, VDDA and the high node of a cell below 50 mV",
               ".meas tran clamp_on when v(xmacro.clamp)='vdd/2' rise=1",
               ".meas tran vdda_low when v(xmacro.vdda)=0.05 fall=1",

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -40,7 +41,7 @@ def read_waves(path):
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise AccessError(f"{path}: time does not increase")
-    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+    return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): table[:, index] for index, name in enumerate(names)}
 
 
 # ----------------------------------------------------------------------------
@@ -85,6 +86,9 @@ def access_time(time, clock, data, vdd, edge_near, rising):
 
 def bench_reads(waves, vdd, reads):
     """{(bit, 'rise' or 'fall'): access time in s} over the reads, each (edge time, word before, word read)."""
+    missing = [name for name in ("time", "clk", *(f"dout{bit}" for bit in range(4))) if name not in waves]
+    if missing:
+        raise AccessError(f"the waveform file has no {', '.join(missing)}")
     found = {}
     for edge_time, before, after in reads:
         for bit in range(4):

@@ -80,7 +80,7 @@ def test_the_worst_read_wins_in_either_order():
 
 def test_a_good_file_reads():
     table = access.read_waves(CASES / "waves_good.txt")
-    assert list(table) == ["time", "v(clk)", "v(dout0)"]
+    assert list(table) == ["time", "clk", "dout0"]
     assert table["time"][-1] == pytest.approx(2e-9)
 
 
@@ -92,6 +92,12 @@ def test_a_good_file_reads():
 def test_a_bad_file_fails(name, words):
     with pytest.raises(access.AccessError, match=words):
         access.read_waves(CASES / name)
+
+
+def test_a_missing_wave_fails():
+    table = access.read_waves(CASES / "waves_good.txt")
+    with pytest.raises(access.AccessError, match="no dout1"):
+        access.bench_reads(table, VDD, access.READS)
 
 
 def test_a_missing_file_fails():

@@ -1,0 +1,82 @@
+# KEEL
+
+KEEL is a 16 x 16 SRAM hard macro in SKY130 for the secure-boot block of an accelerator. Its six-transistor cells are clamped to ground in power-down, so at every wake each cell settles from its own device mismatch, and the array yields a 256-bit power-up signature for device authentication (the memory-in-logic PUF of "MeLPUF: Memory-in-Logic PUF Structures for Low-Overhead IC Authentication"). Once the host has read the signature and set functional mode, the same array serves as 64 words of 4 bits.
+
+Every analog block is a hand-written ngspice subcircuit on sky130_fd_pr__nfet_01v8 and pfet_01v8. The sequencer and the input registers are SystemVerilog, synthesised to sky130_fd_sc_hd and simulated at transistor level with the array.
+
+## 1. Block diagram
+
+The block diagram below shows the signal flow.
+
+```
+ clk rst_n wake func            ce we addr[5:0] din[3:0]
+   |                                   |
+ +-v-----------------+     +-----------v-----------+     +-------------+
+ | keel_sequencer    |     | keel_access registers |---->| keel_timing |
+ +--+------+------+--+     +---+-----------+-------+     +--+----------+
+    |soft  |main  |clamp,clear |row, col   |din, rd, wr     |pre_n wl_en col_en sae wen
+ +--v------v------v--+     +---v-----------+---+            |
+ | keel_header       |     | keel_predecoder   |            |
+ | + node clamps     |     +--------+----------+            |
+ +--------+----------+              | wl[15:0], sel[3:0]    |
+          | vdda                    |                       |
+ +--------v-------------------------v-----------------------v----------+
+ | 16 x keel_column: 16 keel_bitcell, keel_precharge, keel_muxleg      |
+ | 4 x keel_rwslice: keel_precharge (data lines), keel_writedriver,    |
+ |                   keel_sense with output latch                      |
+ +-----------------------------------------+---------------------------+
+                                           | dout[3:0]      ready mode
+```
+
+## 2. Ports
+
+The macro has the following ports. Inputs are sampled on the rising edge of clk.
+
+| Port      | Direction | Function                                                   |
+|-----------|-----------|------------------------------------------------------------|
+| clk       | input     | Clock, 100 MHz nominal                                     |
+| rst_n     | input     | Asynchronous reset of the logic, active low                |
+| wake      | input     | High requests power and a fresh signature                  |
+| func      | input     | High requests functional mode once ready is set            |
+| ce        | input     | Access enable                                              |
+| we        | input     | Write enable, honoured in functional mode only             |
+| addr[5:0] | input     | Word address, row addr[5:2], column select addr[1:0]       |
+| din[3:0]  | input     | Write data                                                 |
+| dout[3:0] | output    | Read data, held until the next read                        |
+| ready     | output    | Array powered and every cell settled                       |
+| mode      | output    | Low in signature mode, high in functional mode             |
+| VDD, VSS  | supply    | 1.62 to 1.98 V                                             |
+
+Bit b of word A is the cell in row A[5:2] and column 4b + A[1:0]. The signature is words 0 to 63 in order, bit 0 first, and a signature file holds one line a die of 64 hexadecimal digits, one digit a word.
+
+## 3. Results
+
+RESULTS
+
+## 4. Use
+
+Two commands do all the set-up on a fresh machine that has the tools below. The first simulates a wake of four dies at typical and prints their 256-bit signatures with their ones fractions. The second builds everything from source and runs the tests, which end with `signoff run` on each configuration in signoff/.
+
+```
+make wake
+make test
+```
+
+The project needs these tools, which are not Python packages:
+
+| Tool | Use |
+|------|-----|
+| signoff | The project's sign-off (`signoff help`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss stands in signoff/pending. |
+| ngspice 45 | Every bench |
+| Yosys with read_slang, Icarus Verilog | Synthesis and the logic benches |
+| sky130A kit under $PDK_ROOT | Device models and standard cells |
+
+Python packages are pinned in requirements.txt (numpy, scipy, pytest), and `make` installs them.
+
+## 5. CPU time
+
+CPUTIME
+
+## 6. Open items
+
+Every row that is not met yet, and every part of the specification that is not built yet, stands in signoff/pending, which CI prints. doc/design_review.rst holds the review table and doc/design_notes.rst the design failures met so far.
