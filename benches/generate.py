@@ -102,7 +102,7 @@ def macro_deck():
               "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), "",
               "* clock, 100 MHz with 100 ps edges", *clock(), "",
               "* inputs", *inputs(macro.levels()), "",
-              f".tran 1n {stop:g}n", "", *macro.measures(), "", ".end"]
+              f".tran 0.25n {stop:g}n", "", *macro.measures(), "", ".end"]
     return lines
 
 

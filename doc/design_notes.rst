@@ -28,3 +28,82 @@ about 0.8 MB, so one run of the four-die netlist (about 7,000 devices) takes
 5.6 GB. Four such runs at once on a 24 GB machine ended with one of them
 killed by the kernel. Sign-off in CI therefore runs with as many parallel
 simulations as the free memory allows at 6 GB each.
+
+3. Sense amplifier offset of 32 mV with a small latch
+=====================================================
+
+With a 2/0.5 um input pair, a strong tail and 1/0.15 um cross-coupled NMOS,
+20 samples of the offset bench (benches/blocks/sense_offset.sp) at
+ss_105C_1v62 gave an offset sigma of 32 mV against the 10 mV design intent.
+The input pair works at the full data-line level and gives almost no gain
+before the latch closes, so the threshold spread of the latch NMOS (20 mV for
+1/0.15 um) reaches the input nearly undivided. The latch NMOS were made
+6/0.3 um, the input pair 3/0.5 um and the tail 1.5/0.15 um. The same bench
+then gave 5.0 mV at ss_105C_1v62 and 5.3 mV at tt_025C_1v80 (schematic).
+
+4. Short-channel delay stages ran fast at the write corner
+===========================================================
+
+A timing chain of stacked short-channel inverters ran 14 to 24 % faster at
+sf_n40C_1v62 than at ss_105C_1v62, which shortened the write pulse exactly
+where the write is hardest. Inverters of 0.42 um devices with 0.3 to 0.55 um
+channels track the registers across corners and give the same write pulse at
+sf_n40C_1v62 and ss_105C_1v62 within 1 % (benches/blocks/timing.sp,
+schematic).
+
+5. Supply current 166 uA against 120 uA (open)
+==============================================
+
+The first whole-macro run at tt_025C_1v80 (signoff sim of bench macro, two
+samples, schematic) met every function row but drew 166 uA over the window
+of alternating writes and reads. A run of the same access pattern with each
+block on a supply of its own gave 27 uA for the logic, 51 uA for keel_timing,
+18 uA for the predecoder and 69 uA for the precharge, bitlines and slices.
+The read wordline stays open for 0.83 ns at ss and 0.57 ns at tt, long
+enough to pull the 16 open bitlines and the data lines most of the way to
+ground, and the precharge driver charges 90 fF on every access.
+
+A second attempt gave the three stages of the read pulse 0.3 um channels in
+place of 0.5 um (read wordline 0.43 ns at ss_105C_1v62 and 0.32 ns at
+tt_025C_1v80 on benches/blocks/timing.sp), made the precharge devices the
+minimum width and halved the precharge driver. The macro then drew 156 uA at
+tt_025C_1v80 and 140 uA at ss_105C_1v62, but in one of the two mismatch
+samples it misread 28 to 30 of the 64 signature words at both corners, every
+odd word giving the same pattern, which points at the column select of legs
+1 and 3 against the shorter window. The change was taken back, and the row
+stands in signoff/pending with the figure of the first design.
+
+6. A one-stage read pulse opened no wordline
+============================================
+
+An intermediate step of the second attempt took the end tap of the read
+pulse one inverter after the open tap. The window between the two taps,
+about 0.2 ns at ss, was shorter than the wl_en driver chain could pass, so no
+wordline rose. The read bench at ss_105C_1v62 failed (dout kept the previous
+word), and a split-supply run at tt_025C_1v80 showed a low supply current
+only because no cell was read. Any change of the timing chain is now checked
+on the read and macro benches, which compare dout, before its supply current
+is read.
+
+7. Bitlines float 0.3 V below ground during the wake (open)
+===========================================================
+
+A probe of the macro deck at tt_025C_1v80 showed every bitline at -0.29 V
+from RELEASE until precharge returns in READY. The bitline clamps let go on
+the same edge that drops the cleared wordlines, and the falling wordlines
+couple the now floating bitlines below ground through the pass gates. The
+pass gates then leak slightly during the power-up race, which adds their
+mismatch to the offset of every cell. A fix that delays the clamp release by
+two long-channel inverters in keel_header is drawn up but not yet simulated
+on the flips bench, so it is not in the design. The item stands in
+signoff/pending.
+
+8. Power-up outcome of near-balanced cells follows the time step
+================================================================
+
+The same macro deck and seed run with a maximum time step of 1 ns, 0.25 ns
+and 0.1 ns gave a different power-up value for at least one cell, whose
+offset is within the numerical error of the transient. This is the
+noiseless-transient limit of the signature and not a design fault, but it
+means a signature compares only with runs of the same deck and step. The
+macro deck steps at 0.25 ns at most, below the narrowest access pulse.

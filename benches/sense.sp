@@ -1,0 +1,545 @@
+KEEL sense margin: read swing and sense amplifier offset of group 0
+
+* ============================================================================
+* sense.sp   Read swing against sense offset, group 0
+* ============================================================================
+
+.include ../spice/keel_column.spice
+.include ../spice/keel_rwslice.spice
+
+* ----------------------------------------------------------------------------
+* Parameters and supply
+* ----------------------------------------------------------------------------
+
+* trim = 0 runs the reads, trim = 1 drives dl0 and dlb0 from the bench
+.param trim       = 0
+.param trim_diff  = 0
+.param trim_drop  = 0.1
+.param read_high  = {vdd * (1 - trim)}
+.param trim_high  = {vdd * trim}
+
+vsupply vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Clock and registers
+* ----------------------------------------------------------------------------
+
+* Clock rises at 2 and 12 ns and stays low in trim mode, where the registers
+* are held in reset.
+vclk     clk_src    0 pulse(0 {read_high} 1.95n 0.1n 0.1n 4.9n 10n)
+vrst_n   rst_n_src  0 pwl(0 0  0.45n 0  0.55n {read_high})
+vready   ready_src  0 dc {read_high}
+
+* word 33 (row 8, column 1) at 2 ns, word 26 (row 6, column 2) at 12 ns
+vrd      rd_src     0 dc {read_high}
+vwr      wr_src     0 dc 0
+vrow0    row0_src   0 dc 0
+vrow1    row1_src   0 pwl(0 0  6.95n 0  7.05n {read_high})
+vrow2    row2_src   0 pwl(0 0  6.95n 0  7.05n {read_high})
+vrow3    row3_src   0 pwl(0 {read_high}  6.95n {read_high}  7.05n 0)
+vcol0    col0_src   0 pwl(0 {read_high}  6.95n {read_high}  7.05n 0)
+vcol1    col1_src   0 pwl(0 0  6.95n 0  7.05n {read_high})
+
+xbuf_clk   clk_src   0 0 vdd vdd clk     sky130_fd_sc_hd__buf_2
+xbuf_rst_n rst_n_src 0 0 vdd vdd rst_n   sky130_fd_sc_hd__buf_2
+xbuf_ready ready_src 0 0 vdd vdd ready   sky130_fd_sc_hd__buf_2
+xbuf_rd    rd_src    0 0 vdd vdd rd_d    sky130_fd_sc_hd__buf_2
+xbuf_wr    wr_src    0 0 vdd vdd wr_d    sky130_fd_sc_hd__buf_2
+xbuf_row0  row0_src  0 0 vdd vdd row0_d  sky130_fd_sc_hd__buf_2
+xbuf_row1  row1_src  0 0 vdd vdd row1_d  sky130_fd_sc_hd__buf_2
+xbuf_row2  row2_src  0 0 vdd vdd row2_d  sky130_fd_sc_hd__buf_2
+xbuf_row3  row3_src  0 0 vdd vdd row3_d  sky130_fd_sc_hd__buf_2
+xbuf_col0  col0_src  0 0 vdd vdd col0_d  sky130_fd_sc_hd__buf_2
+xbuf_col1  col1_src  0 0 vdd vdd col1_d  sky130_fd_sc_hd__buf_2
+
+xreg_rd    clk rd_d    rst_n 0 0 vdd vdd rd    sky130_fd_sc_hd__dfrtp_1
+xreg_wr    clk wr_d    rst_n 0 0 vdd vdd wr    sky130_fd_sc_hd__dfrtp_1
+xreg_row0  clk row0_d  rst_n 0 0 vdd vdd row0  sky130_fd_sc_hd__dfrtp_1
+xreg_row1  clk row1_d  rst_n 0 0 vdd vdd row1  sky130_fd_sc_hd__dfrtp_1
+xreg_row2  clk row2_d  rst_n 0 0 vdd vdd row2  sky130_fd_sc_hd__dfrtp_1
+xreg_row3  clk row3_d  rst_n 0 0 vdd vdd row3  sky130_fd_sc_hd__dfrtp_1
+xreg_col0  clk col0_d  rst_n 0 0 vdd vdd col0  sky130_fd_sc_hd__dfrtp_1
+xreg_col1  clk col1_d  rst_n 0 0 vdd vdd col1  sky130_fd_sc_hd__dfrtp_1
+
+* ----------------------------------------------------------------------------
+* Held levels
+* ----------------------------------------------------------------------------
+
+xbuf_soft  vdd 0 0 vdd vdd soft_en sky130_fd_sc_hd__buf_2
+xbuf_main  vdd 0 0 vdd vdd main_en sky130_fd_sc_hd__buf_2
+xbuf_clamp 0   0 0 vdd vdd clamp   sky130_fd_sc_hd__buf_2
+xbuf_clear 0   0 0 vdd vdd clear   sky130_fd_sc_hd__buf_2
+xbuf_din   0   0 0 vdd vdd din     sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Timing, decode and header
+* ----------------------------------------------------------------------------
+
+xtiming clk rd wr ready pre_n wl_en col_en sae wen vdd 0 keel_timing
+
+xpredecoder row0 row1 row2 row3 col0 col1 wl_en col_en clear
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd 0 keel_predecoder
+
+xheader soft_en main_en clamp vdd vdda 0
++ bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
++ bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 keel_header
+
+* ----------------------------------------------------------------------------
+* Columns and slices
+* ----------------------------------------------------------------------------
+
+xcol0  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel0 sel_n0 bl0  blb0  dl0 dlb0 vdda vdd 0 keel_column
+xcol1  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel1 sel_n1 bl1  blb1  dl0 dlb0 vdda vdd 0 keel_column
+xcol2  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel2 sel_n2 bl2  blb2  dl0 dlb0 vdda vdd 0 keel_column
+xcol3  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel3 sel_n3 bl3  blb3  dl0 dlb0 vdda vdd 0 keel_column
+xcol4  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel0 sel_n0 bl4  blb4  dl1 dlb1 vdda vdd 0 keel_column
+xcol5  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel1 sel_n1 bl5  blb5  dl1 dlb1 vdda vdd 0 keel_column
+xcol6  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel2 sel_n2 bl6  blb6  dl1 dlb1 vdda vdd 0 keel_column
+xcol7  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel3 sel_n3 bl7  blb7  dl1 dlb1 vdda vdd 0 keel_column
+xcol8  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel0 sel_n0 bl8  blb8  dl2 dlb2 vdda vdd 0 keel_column
+xcol9  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel1 sel_n1 bl9  blb9  dl2 dlb2 vdda vdd 0 keel_column
+xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel2 sel_n2 bl10 blb10 dl2 dlb2 vdda vdd 0 keel_column
+xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel3 sel_n3 bl11 blb11 dl2 dlb2 vdda vdd 0 keel_column
+xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel0 sel_n0 bl12 blb12 dl3 dlb3 vdda vdd 0 keel_column
+xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel1 sel_n1 bl13 blb13 dl3 dlb3 vdda vdd 0 keel_column
+xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel2 sel_n2 bl14 blb14 dl3 dlb3 vdda vdd 0 keel_column
+xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel3 sel_n3 bl15 blb15 dl3 dlb3 vdda vdd 0 keel_column
+
+* slice 0 takes sense enable through the gate below
+xslice0 pre_n wen din sae0 dl0 dlb0 dout0 vdd 0 keel_rwslice
+xslice1 pre_n wen din sae  dl1 dlb1 dout1 vdd 0 keel_rwslice
+xslice2 pre_n wen din sae  dl2 dlb2 dout2 vdd 0 keel_rwslice
+xslice3 pre_n wen din sae  dl3 dlb3 dout3 vdd 0 keel_rwslice
+
+cdout0 dout0 0 10f
+cdout1 dout1 0 10f
+cdout2 dout2 0 10f
+cdout3 dout3 0 10f
+
+* ----------------------------------------------------------------------------
+* Trim path
+* ----------------------------------------------------------------------------
+
+* mode levels
+vread_on  read_on_src 0 dc {read_high}
+vtrim_on  trim_on_src 0 dc {trim_high}
+xbuf_read read_on_src 0 0 vdd vdd read_on sky130_fd_sc_hd__buf_2
+xbuf_trim trim_on_src 0 0 vdd vdd trim_on sky130_fd_sc_hd__buf_2
+
+* sense enable select
+xsae_read_n  sae       read_on sae0 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsae_read_p  sae       trim_on sae0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsae_trim_n  sae_bench trim_on sae0 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsae_trim_p  sae_bench read_on sae0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+vsae_bench   sae_src 0 pwl(0 0  0.45n 0  0.55n {trim_high})
+xbuf_sae     sae_src 0 0 vdd vdd sae_bench sky130_fd_sc_hd__buf_2
+
+* input levels
+* The sources sit at vdd in read mode, so the off pass devices leak nothing
+* into the data lines.
+vtrim_dl     trim_dl  0 {vdd - trim * (trim_drop - trim_diff / 2)}
+vtrim_dlb    trim_dlb 0 {vdd - trim * (trim_drop + trim_diff / 2)}
+xpass_dl     trim_dl  read_on dl0  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass_dlb    trim_dlb read_on dlb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Initial state
+* ----------------------------------------------------------------------------
+
+* dout starts low, so the read of the 1 and every trim step start alike
+.ic v(xslice0.xsense.q)=0  v(xslice0.xsense.qb)={vdd}
+.ic v(xslice1.xsense.q)=0  v(xslice1.xsense.qb)={vdd}
+.ic v(xslice2.xsense.q)=0  v(xslice2.xsense.qb)={vdd}
+.ic v(xslice3.xsense.q)=0  v(xslice3.xsense.qb)={vdd}
+
+* cells
+* Word 33 (row 8, column 1) holds a 1 and word 26 (row 6, column 2) a 0 in
+* bit 0. The other cells of those two columns hold the opposite value, so
+* their leakage works against the read.
+.ic v(xcol0.xbit0.q)=0           v(xcol0.xbit0.qb)={vdd}
+.ic v(xcol0.xbit1.q)={vdd}       v(xcol0.xbit1.qb)=0
+.ic v(xcol0.xbit2.q)=0           v(xcol0.xbit2.qb)={vdd}
+.ic v(xcol0.xbit3.q)={vdd}       v(xcol0.xbit3.qb)=0
+.ic v(xcol0.xbit4.q)=0           v(xcol0.xbit4.qb)={vdd}
+.ic v(xcol0.xbit5.q)={vdd}       v(xcol0.xbit5.qb)=0
+.ic v(xcol0.xbit6.q)=0           v(xcol0.xbit6.qb)={vdd}
+.ic v(xcol0.xbit7.q)={vdd}       v(xcol0.xbit7.qb)=0
+.ic v(xcol0.xbit8.q)=0           v(xcol0.xbit8.qb)={vdd}
+.ic v(xcol0.xbit9.q)={vdd}       v(xcol0.xbit9.qb)=0
+.ic v(xcol0.xbit10.q)=0          v(xcol0.xbit10.qb)={vdd}
+.ic v(xcol0.xbit11.q)={vdd}      v(xcol0.xbit11.qb)=0
+.ic v(xcol0.xbit12.q)=0          v(xcol0.xbit12.qb)={vdd}
+.ic v(xcol0.xbit13.q)={vdd}      v(xcol0.xbit13.qb)=0
+.ic v(xcol0.xbit14.q)=0          v(xcol0.xbit14.qb)={vdd}
+.ic v(xcol0.xbit15.q)={vdd}      v(xcol0.xbit15.qb)=0
+
+.ic v(xcol1.xbit0.q)=0           v(xcol1.xbit0.qb)={vdd}
+.ic v(xcol1.xbit1.q)=0           v(xcol1.xbit1.qb)={vdd}
+.ic v(xcol1.xbit2.q)=0           v(xcol1.xbit2.qb)={vdd}
+.ic v(xcol1.xbit3.q)=0           v(xcol1.xbit3.qb)={vdd}
+.ic v(xcol1.xbit4.q)=0           v(xcol1.xbit4.qb)={vdd}
+.ic v(xcol1.xbit5.q)=0           v(xcol1.xbit5.qb)={vdd}
+.ic v(xcol1.xbit6.q)=0           v(xcol1.xbit6.qb)={vdd}
+.ic v(xcol1.xbit7.q)=0           v(xcol1.xbit7.qb)={vdd}
+.ic v(xcol1.xbit8.q)={vdd}       v(xcol1.xbit8.qb)=0
+.ic v(xcol1.xbit9.q)=0           v(xcol1.xbit9.qb)={vdd}
+.ic v(xcol1.xbit10.q)=0          v(xcol1.xbit10.qb)={vdd}
+.ic v(xcol1.xbit11.q)=0          v(xcol1.xbit11.qb)={vdd}
+.ic v(xcol1.xbit12.q)=0          v(xcol1.xbit12.qb)={vdd}
+.ic v(xcol1.xbit13.q)=0          v(xcol1.xbit13.qb)={vdd}
+.ic v(xcol1.xbit14.q)=0          v(xcol1.xbit14.qb)={vdd}
+.ic v(xcol1.xbit15.q)=0          v(xcol1.xbit15.qb)={vdd}
+
+.ic v(xcol2.xbit0.q)={vdd}       v(xcol2.xbit0.qb)=0
+.ic v(xcol2.xbit1.q)={vdd}       v(xcol2.xbit1.qb)=0
+.ic v(xcol2.xbit2.q)={vdd}       v(xcol2.xbit2.qb)=0
+.ic v(xcol2.xbit3.q)={vdd}       v(xcol2.xbit3.qb)=0
+.ic v(xcol2.xbit4.q)={vdd}       v(xcol2.xbit4.qb)=0
+.ic v(xcol2.xbit5.q)={vdd}       v(xcol2.xbit5.qb)=0
+.ic v(xcol2.xbit6.q)=0           v(xcol2.xbit6.qb)={vdd}
+.ic v(xcol2.xbit7.q)={vdd}       v(xcol2.xbit7.qb)=0
+.ic v(xcol2.xbit8.q)={vdd}       v(xcol2.xbit8.qb)=0
+.ic v(xcol2.xbit9.q)={vdd}       v(xcol2.xbit9.qb)=0
+.ic v(xcol2.xbit10.q)={vdd}      v(xcol2.xbit10.qb)=0
+.ic v(xcol2.xbit11.q)={vdd}      v(xcol2.xbit11.qb)=0
+.ic v(xcol2.xbit12.q)={vdd}      v(xcol2.xbit12.qb)=0
+.ic v(xcol2.xbit13.q)={vdd}      v(xcol2.xbit13.qb)=0
+.ic v(xcol2.xbit14.q)={vdd}      v(xcol2.xbit14.qb)=0
+.ic v(xcol2.xbit15.q)={vdd}      v(xcol2.xbit15.qb)=0
+
+.ic v(xcol3.xbit0.q)={vdd}       v(xcol3.xbit0.qb)=0
+.ic v(xcol3.xbit1.q)=0           v(xcol3.xbit1.qb)={vdd}
+.ic v(xcol3.xbit2.q)={vdd}       v(xcol3.xbit2.qb)=0
+.ic v(xcol3.xbit3.q)=0           v(xcol3.xbit3.qb)={vdd}
+.ic v(xcol3.xbit4.q)={vdd}       v(xcol3.xbit4.qb)=0
+.ic v(xcol3.xbit5.q)=0           v(xcol3.xbit5.qb)={vdd}
+.ic v(xcol3.xbit6.q)={vdd}       v(xcol3.xbit6.qb)=0
+.ic v(xcol3.xbit7.q)=0           v(xcol3.xbit7.qb)={vdd}
+.ic v(xcol3.xbit8.q)={vdd}       v(xcol3.xbit8.qb)=0
+.ic v(xcol3.xbit9.q)=0           v(xcol3.xbit9.qb)={vdd}
+.ic v(xcol3.xbit10.q)={vdd}      v(xcol3.xbit10.qb)=0
+.ic v(xcol3.xbit11.q)=0          v(xcol3.xbit11.qb)={vdd}
+.ic v(xcol3.xbit12.q)={vdd}      v(xcol3.xbit12.qb)=0
+.ic v(xcol3.xbit13.q)=0          v(xcol3.xbit13.qb)={vdd}
+.ic v(xcol3.xbit14.q)={vdd}      v(xcol3.xbit14.qb)=0
+.ic v(xcol3.xbit15.q)=0          v(xcol3.xbit15.qb)={vdd}
+
+.ic v(xcol4.xbit0.q)=0           v(xcol4.xbit0.qb)={vdd}
+.ic v(xcol4.xbit1.q)={vdd}       v(xcol4.xbit1.qb)=0
+.ic v(xcol4.xbit2.q)=0           v(xcol4.xbit2.qb)={vdd}
+.ic v(xcol4.xbit3.q)={vdd}       v(xcol4.xbit3.qb)=0
+.ic v(xcol4.xbit4.q)=0           v(xcol4.xbit4.qb)={vdd}
+.ic v(xcol4.xbit5.q)={vdd}       v(xcol4.xbit5.qb)=0
+.ic v(xcol4.xbit6.q)=0           v(xcol4.xbit6.qb)={vdd}
+.ic v(xcol4.xbit7.q)={vdd}       v(xcol4.xbit7.qb)=0
+.ic v(xcol4.xbit8.q)=0           v(xcol4.xbit8.qb)={vdd}
+.ic v(xcol4.xbit9.q)={vdd}       v(xcol4.xbit9.qb)=0
+.ic v(xcol4.xbit10.q)=0          v(xcol4.xbit10.qb)={vdd}
+.ic v(xcol4.xbit11.q)={vdd}      v(xcol4.xbit11.qb)=0
+.ic v(xcol4.xbit12.q)=0          v(xcol4.xbit12.qb)={vdd}
+.ic v(xcol4.xbit13.q)={vdd}      v(xcol4.xbit13.qb)=0
+.ic v(xcol4.xbit14.q)=0          v(xcol4.xbit14.qb)={vdd}
+.ic v(xcol4.xbit15.q)={vdd}      v(xcol4.xbit15.qb)=0
+
+.ic v(xcol5.xbit0.q)={vdd}       v(xcol5.xbit0.qb)=0
+.ic v(xcol5.xbit1.q)=0           v(xcol5.xbit1.qb)={vdd}
+.ic v(xcol5.xbit2.q)={vdd}       v(xcol5.xbit2.qb)=0
+.ic v(xcol5.xbit3.q)=0           v(xcol5.xbit3.qb)={vdd}
+.ic v(xcol5.xbit4.q)={vdd}       v(xcol5.xbit4.qb)=0
+.ic v(xcol5.xbit5.q)=0           v(xcol5.xbit5.qb)={vdd}
+.ic v(xcol5.xbit6.q)={vdd}       v(xcol5.xbit6.qb)=0
+.ic v(xcol5.xbit7.q)=0           v(xcol5.xbit7.qb)={vdd}
+.ic v(xcol5.xbit8.q)={vdd}       v(xcol5.xbit8.qb)=0
+.ic v(xcol5.xbit9.q)=0           v(xcol5.xbit9.qb)={vdd}
+.ic v(xcol5.xbit10.q)={vdd}      v(xcol5.xbit10.qb)=0
+.ic v(xcol5.xbit11.q)=0          v(xcol5.xbit11.qb)={vdd}
+.ic v(xcol5.xbit12.q)={vdd}      v(xcol5.xbit12.qb)=0
+.ic v(xcol5.xbit13.q)=0          v(xcol5.xbit13.qb)={vdd}
+.ic v(xcol5.xbit14.q)={vdd}      v(xcol5.xbit14.qb)=0
+.ic v(xcol5.xbit15.q)=0          v(xcol5.xbit15.qb)={vdd}
+
+.ic v(xcol6.xbit0.q)=0           v(xcol6.xbit0.qb)={vdd}
+.ic v(xcol6.xbit1.q)={vdd}       v(xcol6.xbit1.qb)=0
+.ic v(xcol6.xbit2.q)=0           v(xcol6.xbit2.qb)={vdd}
+.ic v(xcol6.xbit3.q)={vdd}       v(xcol6.xbit3.qb)=0
+.ic v(xcol6.xbit4.q)=0           v(xcol6.xbit4.qb)={vdd}
+.ic v(xcol6.xbit5.q)={vdd}       v(xcol6.xbit5.qb)=0
+.ic v(xcol6.xbit6.q)=0           v(xcol6.xbit6.qb)={vdd}
+.ic v(xcol6.xbit7.q)={vdd}       v(xcol6.xbit7.qb)=0
+.ic v(xcol6.xbit8.q)=0           v(xcol6.xbit8.qb)={vdd}
+.ic v(xcol6.xbit9.q)={vdd}       v(xcol6.xbit9.qb)=0
+.ic v(xcol6.xbit10.q)=0          v(xcol6.xbit10.qb)={vdd}
+.ic v(xcol6.xbit11.q)={vdd}      v(xcol6.xbit11.qb)=0
+.ic v(xcol6.xbit12.q)=0          v(xcol6.xbit12.qb)={vdd}
+.ic v(xcol6.xbit13.q)={vdd}      v(xcol6.xbit13.qb)=0
+.ic v(xcol6.xbit14.q)=0          v(xcol6.xbit14.qb)={vdd}
+.ic v(xcol6.xbit15.q)={vdd}      v(xcol6.xbit15.qb)=0
+
+.ic v(xcol7.xbit0.q)={vdd}       v(xcol7.xbit0.qb)=0
+.ic v(xcol7.xbit1.q)=0           v(xcol7.xbit1.qb)={vdd}
+.ic v(xcol7.xbit2.q)={vdd}       v(xcol7.xbit2.qb)=0
+.ic v(xcol7.xbit3.q)=0           v(xcol7.xbit3.qb)={vdd}
+.ic v(xcol7.xbit4.q)={vdd}       v(xcol7.xbit4.qb)=0
+.ic v(xcol7.xbit5.q)=0           v(xcol7.xbit5.qb)={vdd}
+.ic v(xcol7.xbit6.q)={vdd}       v(xcol7.xbit6.qb)=0
+.ic v(xcol7.xbit7.q)=0           v(xcol7.xbit7.qb)={vdd}
+.ic v(xcol7.xbit8.q)={vdd}       v(xcol7.xbit8.qb)=0
+.ic v(xcol7.xbit9.q)=0           v(xcol7.xbit9.qb)={vdd}
+.ic v(xcol7.xbit10.q)={vdd}      v(xcol7.xbit10.qb)=0
+.ic v(xcol7.xbit11.q)=0          v(xcol7.xbit11.qb)={vdd}
+.ic v(xcol7.xbit12.q)={vdd}      v(xcol7.xbit12.qb)=0
+.ic v(xcol7.xbit13.q)=0          v(xcol7.xbit13.qb)={vdd}
+.ic v(xcol7.xbit14.q)={vdd}      v(xcol7.xbit14.qb)=0
+.ic v(xcol7.xbit15.q)=0          v(xcol7.xbit15.qb)={vdd}
+
+.ic v(xcol8.xbit0.q)=0           v(xcol8.xbit0.qb)={vdd}
+.ic v(xcol8.xbit1.q)={vdd}       v(xcol8.xbit1.qb)=0
+.ic v(xcol8.xbit2.q)=0           v(xcol8.xbit2.qb)={vdd}
+.ic v(xcol8.xbit3.q)={vdd}       v(xcol8.xbit3.qb)=0
+.ic v(xcol8.xbit4.q)=0           v(xcol8.xbit4.qb)={vdd}
+.ic v(xcol8.xbit5.q)={vdd}       v(xcol8.xbit5.qb)=0
+.ic v(xcol8.xbit6.q)=0           v(xcol8.xbit6.qb)={vdd}
+.ic v(xcol8.xbit7.q)={vdd}       v(xcol8.xbit7.qb)=0
+.ic v(xcol8.xbit8.q)=0           v(xcol8.xbit8.qb)={vdd}
+.ic v(xcol8.xbit9.q)={vdd}       v(xcol8.xbit9.qb)=0
+.ic v(xcol8.xbit10.q)=0          v(xcol8.xbit10.qb)={vdd}
+.ic v(xcol8.xbit11.q)={vdd}      v(xcol8.xbit11.qb)=0
+.ic v(xcol8.xbit12.q)=0          v(xcol8.xbit12.qb)={vdd}
+.ic v(xcol8.xbit13.q)={vdd}      v(xcol8.xbit13.qb)=0
+.ic v(xcol8.xbit14.q)=0          v(xcol8.xbit14.qb)={vdd}
+.ic v(xcol8.xbit15.q)={vdd}      v(xcol8.xbit15.qb)=0
+
+.ic v(xcol9.xbit0.q)={vdd}       v(xcol9.xbit0.qb)=0
+.ic v(xcol9.xbit1.q)=0           v(xcol9.xbit1.qb)={vdd}
+.ic v(xcol9.xbit2.q)={vdd}       v(xcol9.xbit2.qb)=0
+.ic v(xcol9.xbit3.q)=0           v(xcol9.xbit3.qb)={vdd}
+.ic v(xcol9.xbit4.q)={vdd}       v(xcol9.xbit4.qb)=0
+.ic v(xcol9.xbit5.q)=0           v(xcol9.xbit5.qb)={vdd}
+.ic v(xcol9.xbit6.q)={vdd}       v(xcol9.xbit6.qb)=0
+.ic v(xcol9.xbit7.q)=0           v(xcol9.xbit7.qb)={vdd}
+.ic v(xcol9.xbit8.q)={vdd}       v(xcol9.xbit8.qb)=0
+.ic v(xcol9.xbit9.q)=0           v(xcol9.xbit9.qb)={vdd}
+.ic v(xcol9.xbit10.q)={vdd}      v(xcol9.xbit10.qb)=0
+.ic v(xcol9.xbit11.q)=0          v(xcol9.xbit11.qb)={vdd}
+.ic v(xcol9.xbit12.q)={vdd}      v(xcol9.xbit12.qb)=0
+.ic v(xcol9.xbit13.q)=0          v(xcol9.xbit13.qb)={vdd}
+.ic v(xcol9.xbit14.q)={vdd}      v(xcol9.xbit14.qb)=0
+.ic v(xcol9.xbit15.q)=0          v(xcol9.xbit15.qb)={vdd}
+
+.ic v(xcol10.xbit0.q)=0          v(xcol10.xbit0.qb)={vdd}
+.ic v(xcol10.xbit1.q)={vdd}      v(xcol10.xbit1.qb)=0
+.ic v(xcol10.xbit2.q)=0          v(xcol10.xbit2.qb)={vdd}
+.ic v(xcol10.xbit3.q)={vdd}      v(xcol10.xbit3.qb)=0
+.ic v(xcol10.xbit4.q)=0          v(xcol10.xbit4.qb)={vdd}
+.ic v(xcol10.xbit5.q)={vdd}      v(xcol10.xbit5.qb)=0
+.ic v(xcol10.xbit6.q)=0          v(xcol10.xbit6.qb)={vdd}
+.ic v(xcol10.xbit7.q)={vdd}      v(xcol10.xbit7.qb)=0
+.ic v(xcol10.xbit8.q)=0          v(xcol10.xbit8.qb)={vdd}
+.ic v(xcol10.xbit9.q)={vdd}      v(xcol10.xbit9.qb)=0
+.ic v(xcol10.xbit10.q)=0         v(xcol10.xbit10.qb)={vdd}
+.ic v(xcol10.xbit11.q)={vdd}     v(xcol10.xbit11.qb)=0
+.ic v(xcol10.xbit12.q)=0         v(xcol10.xbit12.qb)={vdd}
+.ic v(xcol10.xbit13.q)={vdd}     v(xcol10.xbit13.qb)=0
+.ic v(xcol10.xbit14.q)=0         v(xcol10.xbit14.qb)={vdd}
+.ic v(xcol10.xbit15.q)={vdd}     v(xcol10.xbit15.qb)=0
+
+.ic v(xcol11.xbit0.q)={vdd}      v(xcol11.xbit0.qb)=0
+.ic v(xcol11.xbit1.q)=0          v(xcol11.xbit1.qb)={vdd}
+.ic v(xcol11.xbit2.q)={vdd}      v(xcol11.xbit2.qb)=0
+.ic v(xcol11.xbit3.q)=0          v(xcol11.xbit3.qb)={vdd}
+.ic v(xcol11.xbit4.q)={vdd}      v(xcol11.xbit4.qb)=0
+.ic v(xcol11.xbit5.q)=0          v(xcol11.xbit5.qb)={vdd}
+.ic v(xcol11.xbit6.q)={vdd}      v(xcol11.xbit6.qb)=0
+.ic v(xcol11.xbit7.q)=0          v(xcol11.xbit7.qb)={vdd}
+.ic v(xcol11.xbit8.q)={vdd}      v(xcol11.xbit8.qb)=0
+.ic v(xcol11.xbit9.q)=0          v(xcol11.xbit9.qb)={vdd}
+.ic v(xcol11.xbit10.q)={vdd}     v(xcol11.xbit10.qb)=0
+.ic v(xcol11.xbit11.q)=0         v(xcol11.xbit11.qb)={vdd}
+.ic v(xcol11.xbit12.q)={vdd}     v(xcol11.xbit12.qb)=0
+.ic v(xcol11.xbit13.q)=0         v(xcol11.xbit13.qb)={vdd}
+.ic v(xcol11.xbit14.q)={vdd}     v(xcol11.xbit14.qb)=0
+.ic v(xcol11.xbit15.q)=0         v(xcol11.xbit15.qb)={vdd}
+
+.ic v(xcol12.xbit0.q)=0          v(xcol12.xbit0.qb)={vdd}
+.ic v(xcol12.xbit1.q)={vdd}      v(xcol12.xbit1.qb)=0
+.ic v(xcol12.xbit2.q)=0          v(xcol12.xbit2.qb)={vdd}
+.ic v(xcol12.xbit3.q)={vdd}      v(xcol12.xbit3.qb)=0
+.ic v(xcol12.xbit4.q)=0          v(xcol12.xbit4.qb)={vdd}
+.ic v(xcol12.xbit5.q)={vdd}      v(xcol12.xbit5.qb)=0
+.ic v(xcol12.xbit6.q)=0          v(xcol12.xbit6.qb)={vdd}
+.ic v(xcol12.xbit7.q)={vdd}      v(xcol12.xbit7.qb)=0
+.ic v(xcol12.xbit8.q)=0          v(xcol12.xbit8.qb)={vdd}
+.ic v(xcol12.xbit9.q)={vdd}      v(xcol12.xbit9.qb)=0
+.ic v(xcol12.xbit10.q)=0         v(xcol12.xbit10.qb)={vdd}
+.ic v(xcol12.xbit11.q)={vdd}     v(xcol12.xbit11.qb)=0
+.ic v(xcol12.xbit12.q)=0         v(xcol12.xbit12.qb)={vdd}
+.ic v(xcol12.xbit13.q)={vdd}     v(xcol12.xbit13.qb)=0
+.ic v(xcol12.xbit14.q)=0         v(xcol12.xbit14.qb)={vdd}
+.ic v(xcol12.xbit15.q)={vdd}     v(xcol12.xbit15.qb)=0
+
+.ic v(xcol13.xbit0.q)={vdd}      v(xcol13.xbit0.qb)=0
+.ic v(xcol13.xbit1.q)=0          v(xcol13.xbit1.qb)={vdd}
+.ic v(xcol13.xbit2.q)={vdd}      v(xcol13.xbit2.qb)=0
+.ic v(xcol13.xbit3.q)=0          v(xcol13.xbit3.qb)={vdd}
+.ic v(xcol13.xbit4.q)={vdd}      v(xcol13.xbit4.qb)=0
+.ic v(xcol13.xbit5.q)=0          v(xcol13.xbit5.qb)={vdd}
+.ic v(xcol13.xbit6.q)={vdd}      v(xcol13.xbit6.qb)=0
+.ic v(xcol13.xbit7.q)=0          v(xcol13.xbit7.qb)={vdd}
+.ic v(xcol13.xbit8.q)={vdd}      v(xcol13.xbit8.qb)=0
+.ic v(xcol13.xbit9.q)=0          v(xcol13.xbit9.qb)={vdd}
+.ic v(xcol13.xbit10.q)={vdd}     v(xcol13.xbit10.qb)=0
+.ic v(xcol13.xbit11.q)=0         v(xcol13.xbit11.qb)={vdd}
+.ic v(xcol13.xbit12.q)={vdd}     v(xcol13.xbit12.qb)=0
+.ic v(xcol13.xbit13.q)=0         v(xcol13.xbit13.qb)={vdd}
+.ic v(xcol13.xbit14.q)={vdd}     v(xcol13.xbit14.qb)=0
+.ic v(xcol13.xbit15.q)=0         v(xcol13.xbit15.qb)={vdd}
+
+.ic v(xcol14.xbit0.q)=0          v(xcol14.xbit0.qb)={vdd}
+.ic v(xcol14.xbit1.q)={vdd}      v(xcol14.xbit1.qb)=0
+.ic v(xcol14.xbit2.q)=0          v(xcol14.xbit2.qb)={vdd}
+.ic v(xcol14.xbit3.q)={vdd}      v(xcol14.xbit3.qb)=0
+.ic v(xcol14.xbit4.q)=0          v(xcol14.xbit4.qb)={vdd}
+.ic v(xcol14.xbit5.q)={vdd}      v(xcol14.xbit5.qb)=0
+.ic v(xcol14.xbit6.q)=0          v(xcol14.xbit6.qb)={vdd}
+.ic v(xcol14.xbit7.q)={vdd}      v(xcol14.xbit7.qb)=0
+.ic v(xcol14.xbit8.q)=0          v(xcol14.xbit8.qb)={vdd}
+.ic v(xcol14.xbit9.q)={vdd}      v(xcol14.xbit9.qb)=0
+.ic v(xcol14.xbit10.q)=0         v(xcol14.xbit10.qb)={vdd}
+.ic v(xcol14.xbit11.q)={vdd}     v(xcol14.xbit11.qb)=0
+.ic v(xcol14.xbit12.q)=0         v(xcol14.xbit12.qb)={vdd}
+.ic v(xcol14.xbit13.q)={vdd}     v(xcol14.xbit13.qb)=0
+.ic v(xcol14.xbit14.q)=0         v(xcol14.xbit14.qb)={vdd}
+.ic v(xcol14.xbit15.q)={vdd}     v(xcol14.xbit15.qb)=0
+
+.ic v(xcol15.xbit0.q)={vdd}      v(xcol15.xbit0.qb)=0
+.ic v(xcol15.xbit1.q)=0          v(xcol15.xbit1.qb)={vdd}
+.ic v(xcol15.xbit2.q)={vdd}      v(xcol15.xbit2.qb)=0
+.ic v(xcol15.xbit3.q)=0          v(xcol15.xbit3.qb)={vdd}
+.ic v(xcol15.xbit4.q)={vdd}      v(xcol15.xbit4.qb)=0
+.ic v(xcol15.xbit5.q)=0          v(xcol15.xbit5.qb)={vdd}
+.ic v(xcol15.xbit6.q)={vdd}      v(xcol15.xbit6.qb)=0
+.ic v(xcol15.xbit7.q)=0          v(xcol15.xbit7.qb)={vdd}
+.ic v(xcol15.xbit8.q)={vdd}      v(xcol15.xbit8.qb)=0
+.ic v(xcol15.xbit9.q)=0          v(xcol15.xbit9.qb)={vdd}
+.ic v(xcol15.xbit10.q)={vdd}     v(xcol15.xbit10.qb)=0
+.ic v(xcol15.xbit11.q)=0         v(xcol15.xbit11.qb)={vdd}
+.ic v(xcol15.xbit12.q)={vdd}     v(xcol15.xbit12.qb)=0
+.ic v(xcol15.xbit13.q)=0         v(xcol15.xbit13.qb)={vdd}
+.ic v(xcol15.xbit14.q)={vdd}     v(xcol15.xbit14.qb)=0
+.ic v(xcol15.xbit15.q)=0         v(xcol15.xbit15.qb)={vdd}
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+* Plain Newton iteration needs 90 to 150 iterations for the operating point
+* of this deck and sometimes fails, after which gmin stepping starts over.
+* Gmin stepping from the start converges in about 120 iterations every time.
+.option noinit noopiter
+.csparam vdd_run = {vdd}
+.save v(sae0) v(dl0) v(dlb0) v(dout0)
+
+.control
+let half           = vdd_run / 2
+let swing1_mv      = 0
+let swing0_mv      = 0
+let sense_delay_ns = 0
+let offset_mv      = 0
+let margin_mv      = 0
+let low            = -0.06
+let high           =  0.06
+let middle         = 0
+let step           = 0
+
+* ----------------------------------------------------------------------------
+* Reads
+* ----------------------------------------------------------------------------
+
+tran 50p 16n
+
+* A failed measure keeps its old value, so every result is preset to a value
+* it cannot take and checked before use.
+let t_sae1  = -1
+let t_sae0  = -1
+let t_dout1 = -1
+meas tran t_sae1  when v(sae0)=$&half  rise=1 > /dev/null
+meas tran t_sae0  when v(sae0)=$&half  rise=2 > /dev/null
+meas tran t_dout1 when v(dout0)=$&half rise=1 > /dev/null
+if t_sae1 lt 2e-9 or t_sae1 gt 12e-9 or t_sae0 lt 12e-9
+  echo "error: sense enable missing in a read"
+  quit 2
+end
+if t_dout1 lt t_sae1 or t_dout1 gt 12e-9
+  echo "error: dout did not rise in the read of the 1"
+  quit 2
+end
+
+let dl_1  = 1e3
+let dlb_1 = 1e3
+let dl_0  = 1e3
+let dlb_0 = 1e3
+meas tran dl_1  find v(dl0)  at=$&t_sae1 > /dev/null
+meas tran dlb_1 find v(dlb0) at=$&t_sae1 > /dev/null
+meas tran dl_0  find v(dl0)  at=$&t_sae0 > /dev/null
+meas tran dlb_0 find v(dlb0) at=$&t_sae0 > /dev/null
+if dl_1 gt 100 or dlb_1 gt 100 or dl_0 gt 100 or dlb_0 gt 100
+  echo "error: data lines not found at sense enable"
+  quit 2
+end
+
+let swing1_mv      = (dl_1 - dlb_1) * 1000
+let swing0_mv      = (dl_0 - dlb_0) * 1000
+let sense_delay_ns = (t_dout1 - t_sae1) * 1e9
+
+* ----------------------------------------------------------------------------
+* Trim search
+* ----------------------------------------------------------------------------
+
+* dout high at the end means the trip point lies below middle. A latch still
+* undecided at the end sits within the search resolution of the trip point,
+* so either branch is correct.
+alterparam trim = 1
+while step lt 12
+  let middle = (low + high) / 2
+  alterparam trim_diff = $&middle
+  reset
+  tran 100p 2.5n
+  let sae_peak = vecmax(v(sae0))
+  let level    = v(dout0)[length(v(dout0)) - 1]
+  if sae_peak lt 0.9 * vdd_run
+    echo "error: bench sense enable did not reach the amplifier"
+    quit 2
+  end
+  if level gt half
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+
+let offset_mv = (low + high) / 2 * 1000
+if abs(offset_mv) gt 59
+  echo "error: trip point outside the search window"
+  quit 2
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+let margin_mv = swing1_mv - offset_mv
+if offset_mv - swing0_mv lt margin_mv
+  let margin_mv = offset_mv - swing0_mv
+end
+
+echo "swing1_mv = $&swing1_mv"
+echo "swing0_mv = $&swing0_mv"
+echo "offset_mv = $&offset_mv"
+echo "margin_mv = $&margin_mv"
+echo "sense_delay_ns = $&sense_delay_ns"
+.endc
+
+.end
