@@ -94,4 +94,64 @@ group to ground. Sense enable never fires in a write.
 The table below gives the figures measured so far. Every figure comes from
 the schematic (no layout is drawn yet) and names the run that made it.
 
-CHARACTERISTICS
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Run
+   * - Read access, clk to dout
+     - ss_105C_1v62, 10 fF
+     - 2.98 ns
+     - 4.0 ns
+     - signoff sim, bench read
+   * - Read access, clk to dout
+     - tt_025C_1v80, 10 fF
+     - 1.98 ns
+     - 4.0 ns
+     - signoff sim, bench read
+   * - Wake request to ready
+     - all five corners, two samples
+     - 48.3 to 48.7 ns
+     - 60 ns
+     - signoff sim, bench macro
+   * - Ones fraction, 1024 cells
+     - tt_025C_1v80, two samples
+     - 0.505, 0.507
+     - 0.42 to 0.58
+     - signoff sim, bench signature
+   * - Mean pairwise Hamming distance
+     - tt_025C_1v80, two samples
+     - 0.493
+     - 0.45 to 0.55
+     - signoff sim, bench signature
+   * - Flip fraction against 1.8 V, 25 C
+     - 1.62 and 1.98 V, -40 and 105 C
+     - 0.006 to 0.070
+     - 0.10
+     - signoff sim, bench flips
+   * - Supply current, alternating write and read
+     - tt_025C_1v80, 100 MHz
+     - 166.7 uA (not met)
+     - 120 uA
+     - signoff sim, bench macro
+   * - Power-down current
+     - tt, 1.8 V, 85 C
+     - 0.51 uA
+     - 1 uA (stretch)
+     - signoff sim, bench standby
+   * - Clamp discharge below 50 mV
+     - tt, 1.8 V, 85 C
+     - 0.94 ns
+     - 5 ns (design intent)
+     - signoff sim, bench standby
+   * - Sense amplifier offset sigma
+     - ss_105C_1v62, 20 samples
+     - 5.0 mV
+     - 10 mV (design intent)
+     - signoff sim, benches/blocks/sense_offset.sp
+
+The figures of the CI run, which repeats every row at its corners, are in
+build/signoff/keel/spec/table.md after ``make test``.
