@@ -25,9 +25,10 @@ leaves the pull-up pair in charge of the offset. The same run then gave
 
 Each instance of a kit transistor carries its own copies of every model bin,
 about 0.8 MB, so one run of the four-die netlist (about 7,000 devices) takes
-5.6 GB. Four such runs at once on a 24 GB machine ended with one of them
-killed by the kernel. Sign-off in CI therefore runs with as many parallel
-simulations as the free memory allows at 6 GB each.
+5.6 GB. Three such runs at once beside other simulations on a 24 GB machine
+ended with one of them killed by the kernel. Sign-off in CI therefore runs as many parallel
+simulations as the memory of the machine allows at 6 GB each, after 4 GB for
+the rest (three on a 24 GB machine).
 
 3. Sense amplifier offset of 32 mV with a small latch
 =====================================================
