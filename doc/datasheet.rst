@@ -112,9 +112,19 @@ the schematic (no layout is drawn yet) and names the run that made it.
      - 1.98 ns
      - 4.0 ns
      - signoff sim, bench read
+   * - Read access, clk to dout
+     - ff, sf and fs corners, 10 fF
+     - 1.34, 2.94 and 1.74 ns
+     - 4.0 ns
+     - signoff sim, bench read
+   * - Sense margin, swing less offset
+     - ss_105C_1v62, 20 samples
+     - 978 mV worst
+     - 0 mV
+     - signoff sim, bench sense
    * - Wake request to ready
      - all five corners, two samples
-     - 48.3 to 48.7 ns
+     - 48.26 to 48.64 ns
      - 60 ns
      - signoff sim, bench macro
    * - Ones fraction, 1024 cells

@@ -51,24 +51,24 @@ Bit b of word A is the cell in row A[5:2] and column 4b + A[1:0]. The signature 
 
 ## 3. Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. Runs named `signoff sim` were made while designing, one bench at one corner, with the same decks and configuration that CI runs. The CI run of this revision reprints every row in build/signoff/keel/spec/table.md.
+Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. The runs are `signoff sim signoff/keel.toml BENCH --corner CORNER` (with `--samples 2` where the row has samples) made while designing, with the same decks and configuration that CI runs in `signoff run`. CI reprints every row at its corners in build/signoff/keel/spec/table.md.
 
 | Row | Limit | Figure | Run |
 |-----|-------|--------|-----|
-| read_access | at most 4.0 ns | 1.98 ns at tt_025C_1v80 | signoff sim, bench read, tt_025C_1v80 |
-| wake_time | at most 60 ns | 48.3 to 48.4 ns at tt_025C_1v80 and fs_105C_1v98 | signoff sim, bench macro, two samples each |
-| ones_fraction | 0.42 to 0.58 | 0.505 and 0.507 | signoff sim, bench signature, two samples |
-| hamming_distance | 0.45 to 0.55 | 0.493 in both samples | signoff sim, bench signature, two samples |
-| flip_fraction | at most 0.10 | 0.006 to 0.070 over the four conditions | signoff sim, bench flips, two samples at each condition |
-| supply_current | at most 120 uA | 166.7 uA, not met | signoff sim, bench macro, tt_025C_1v80 |
-| sense_margin | at least 0 mV | see the CI run | bench sense, 20 samples at ss_105C_1v62 |
-| function_typical | 0 errors | 0 in both samples | signoff sim, bench macro, tt_025C_1v80 |
-| function_corners | 0 errors | 0 at tt_025C_1v80 and fs_105C_1v98 | signoff sim, bench macro, two samples each |
-| powerdown_current (stretch) | at most 1 uA | 0.51 uA at 85 C | signoff sim, bench standby, tt_025C_1v80 |
-| logic_bench, logic_reset | 0 | 0 and 0 | signoff sim, bench logic |
+| read_access | at most 4.0 ns | 1.98 (tt), 2.98 (ss), 1.34 (ff), 2.94 (sf), 1.74 ns (fs) | bench read at each corner |
+| wake_time | at most 60 ns | 48.26 to 48.64 ns over the five corners | bench macro, two samples at each corner |
+| ones_fraction | 0.42 to 0.58 | 0.505 and 0.507 | bench signature, two samples |
+| hamming_distance | 0.45 to 0.55 | 0.493 in both samples | bench signature, two samples |
+| flip_fraction | at most 0.10 | 0.006 to 0.070 over the four conditions | bench flips, two samples at each condition |
+| supply_current | at most 120 uA | 166.7 uA, not met | bench macro, tt_025C_1v80, two samples |
+| sense_margin | at least 0 mV | 978 mV worst of 20 samples (offset sigma 5.3 mV) | bench sense, ss_105C_1v62, 20 samples |
+| function_typical | 0 errors | 0 in both samples | bench macro, tt_025C_1v80 |
+| function_corners | 0 errors | 0 in both samples at all five corners | bench macro at each corner |
+| powerdown_current (stretch) | at most 1 uA | 0.51 uA at 85 C | bench standby, tt_025C_1v80 |
+| logic_bench, logic_reset | 0 | 0 and 0 | bench logic |
 | model_agreement, flow rows, thermal_flip_rate | | not built yet | |
 
-The clamps discharge VDDA and the cell nodes below 50 mV within 0.94 ns of the clamp edge (signoff sim, bench standby, tt_025C_1v80 at 85 C).
+The clamps discharge VDDA and the cell nodes below 50 mV within 0.94 ns of the clamp edge (bench standby, tt_025C_1v80 at 85 C). The supply current at the other corners is 139 to 201 uA (bench macro); the limit applies at typical.
 
 ## 4. Use
 
@@ -92,15 +92,15 @@ Python packages are pinned in requirements.txt (numpy, scipy, pytest), and `make
 
 ## 5. CPU time
 
-Each bench run is one ngspice process on one thread. The table gives the CPU minutes of one run as measured on this machine, from the ngspice logs of the runs named above, and the targets of the plan. The macro bench is over its target, because its pattern (64 signature reads, 16 writes and 16 reads, two wakes) is already the shortest that the function rows allow, and its time step is held at 0.25 ns so that no access pulse is stepped over.
+Each bench run is one ngspice process on one thread. The table gives the CPU minutes of one run, read from the ngspice logs of the runs above, which shared the machine with up to eight other simulations, and the targets of the plan. The macro bench is over its target, because its pattern (64 signature reads, 16 writes and 16 reads, two wakes) is already the shortest that the function rows allow, and its time step is held at 0.25 ns so that no access pulse is stepped over. The sense bench is over its target because every one of its 13 operating points holds 520 initial conditions.
 
 | Bench | Runs in CI | CPU minutes per run | Target |
 |-------|------------|---------------------|--------|
-| read | 5 corners | 1.6 | 1 |
-| macro | 2 samples at 5 corners | 8 to 10 | 8 |
+| read | 5 corners | 1.6 to 2.5 | 1 |
+| macro | 2 samples at 5 corners | 10 (ss) to 20 (ff) | 8 |
 | signature | 2 samples | 1.6 | 2 |
 | flips | 2 samples at 4 conditions | 2.5 to 3 (two wakes) | 5 |
-| sense | 20 samples | CPUSENSE | 0.5 |
+| sense | 20 samples | 3.7 | 0.5 |
 | standby | 1 | 1.0 | 1 |
 | logic | 1 | below 0.1 | 10 |
 
