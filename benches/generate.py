@@ -82,6 +82,19 @@ def dies():
     return lines
 
 
+def whole_macro(supply_comment=None):
+    """Includes, supplies, the macro instance and its dout loads."""
+    lines = [".include ../build/logic/keel_logic.spice",
+             ".include ../spice/keel_column.spice",
+             ".include ../spice/keel_rwslice.spice",
+             ".include ../spice/keel_array.spice",
+             ".include ../spice/keel_macro.spice", ""]
+    lines += [supply_comment] if supply_comment else []
+    return lines + ["vsupply vdd   0 {vdd}", "vbench  vddb  0 {vdd}", "",
+                    f"xmacro {MACRO_PORTS} vdd 0 keel_macro", "",
+                    "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), ""]
+
+
 # ----------------------------------------------------------------------------
 # Macro bench
 # ----------------------------------------------------------------------------
@@ -90,17 +103,8 @@ def macro_deck():
     stop = macro.edge(macro.LAST_EDGE) + macro.INPUT_DELAY_NS
     lines = ["KEEL macro bench: wake, signature read, pattern, re-wake", ""]
     lines += banner("macro.sp", "Whole macro with the synthesised logic", " from keel/macro.py")
-    lines += [".include ../build/logic/keel_logic.spice",
-              ".include ../spice/keel_column.spice",
-              ".include ../spice/keel_rwslice.spice",
-              ".include ../spice/keel_array.spice",
-              ".include ../spice/keel_macro.spice", "",
-              "* macro supply, measured, and a separate one for the bench drivers",
-              "vsupply vdd   0 {vdd}",
-              "vbench  vddb  0 {vdd}", "",
-              f"xmacro {MACRO_PORTS} vdd 0 keel_macro", "",
-              "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), "",
-              "* clock, 100 MHz with 100 ps edges", *clock(), "",
+    lines += whole_macro("* macro supply, measured, and a separate one for the bench drivers")
+    lines += [              "* clock, 100 MHz with 100 ps edges", *clock(), "",
               "* inputs", *inputs(macro.levels()), "",
               f".tran 0.25n {stop:g}n", "", *macro.measures(), "", ".end"]
     return lines
@@ -121,6 +125,16 @@ def read_cells():
             row, column = signature.cell_of(word, bit)
             cells[row][column] = (value >> bit) & 1
     return cells
+
+
+def cell_conditions(array):
+    """.ic lines that set every cell of the array instance to read_cells()."""
+    lines = []
+    for row, values in enumerate(read_cells()):
+        for column, high in enumerate(values):
+            node = f"{array}.xcol{column}.xbit{row}"
+            lines.append(f".ic v({node}.q)={'{vdd}' if high else 0} v({node}.qb)={0 if high else '{vdd}'}")
+    return lines
 
 
 def read_deck():
@@ -151,12 +165,7 @@ def read_deck():
               "", "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), "",
               "* clock, 100 MHz with 100 ps edges", *clock(), "",
               "* inputs", *inputs(steps), "", "* cells"]
-    cells = read_cells()
-    for row in range(signature.ROWS):
-        for column in range(signature.COLUMNS):
-            high = cells[row][column]
-            node = f"xarray.xcol{column}.xbit{row}"
-            lines.append(f".ic v({node}.q)={'{vdd}' if high else 0} v({node}.qb)={0 if high else '{vdd}'}")
+    lines += cell_conditions("xarray")
     lines += ["", f".tran 0.5n {stop:g}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata read.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3)", ".endc", "", ".end"]
     return lines
@@ -174,25 +183,12 @@ def standby_deck():
     steps["wake"] = [(0.0, 0), (1.0, 0)]
     lines = ["KEEL standby bench: clamp discharge and power-down current", ""]
     lines += banner("standby.sp", "Whole macro entering power-down from a charged array", "")
-    lines += [".include ../build/logic/keel_logic.spice",
-              ".include ../spice/keel_column.spice",
-              ".include ../spice/keel_rwslice.spice",
-              ".include ../spice/keel_array.spice",
-              ".include ../spice/keel_macro.spice", "",
-              "vsupply vdd   0 {vdd}",
-              "vbench  vddb  0 {vdd}", "",
-              f"xmacro {MACRO_PORTS} vdd 0 keel_macro", "",
-              "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), "",
-              "* three clock edges, then the clock stops",
+    lines += whole_macro()
+    lines += ["* three clock edges, then the clock stops",
               f"vclk clk_in 0 {clock_steps(3)}",
               "xbclk clk_in 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2", "",
               "* inputs", *inputs(steps), "", "* cells and VDDA charged as in READY"]
-    cells = read_cells()
-    for row in range(signature.ROWS):
-        for column in range(signature.COLUMNS):
-            high = cells[row][column]
-            node = f"xmacro.xarray.xcol{column}.xbit{row}"
-            lines.append(f".ic v({node}.q)={'{vdd}' if high else 0} v({node}.qb)={0 if high else '{vdd}'}")
+    lines += cell_conditions("xmacro.xarray")
     lines += [".ic v(xmacro.vdda)={vdd}", "",
               f".tran 0.5n {STANDBY_WINDOW[1]}n", "",
               "* clamp discharge, VDDA and the high node of a cell below 50 mV",
