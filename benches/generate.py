@@ -104,7 +104,7 @@ def macro_deck():
     lines = ["KEEL macro bench: wake, signature read, pattern, re-wake", ""]
     lines += banner("macro.sp", "Whole macro with the synthesised logic", " from keel/macro.py")
     lines += whole_macro("* macro supply, measured, and a separate one for the bench drivers")
-    lines += [              "* clock, 100 MHz with 100 ps edges", *clock(), "",
+    lines += ["* clock, 100 MHz with 100 ps edges", *clock(), "",
               "* inputs", *inputs(macro.levels()), "",
               f".tran 0.25n {stop:g}n", "", *macro.measures(), "", ".end"]
     return lines
