@@ -109,7 +109,7 @@ the schematic (no layout is drawn yet) and names the run that made it.
      - signoff sim, bench read
    * - Read access, clk to dout
      - tt_025C_1v80, 10 fF
-     - 1.98 ns
+     - 1.99 ns
      - 4.0 ns
      - signoff sim, bench read
    * - Read access, clk to dout
@@ -129,12 +129,12 @@ the schematic (no layout is drawn yet) and names the run that made it.
      - signoff sim, bench macro
    * - Ones fraction, 1024 cells
      - tt_025C_1v80, two samples
-     - 0.505, 0.507
+     - 0.504, 0.512
      - 0.42 to 0.58
      - signoff sim, bench signature
    * - Mean pairwise Hamming distance
      - tt_025C_1v80, two samples
-     - 0.493
+     - 0.493, 0.492
      - 0.45 to 0.55
      - signoff sim, bench signature
    * - Flip fraction against 1.8 V, 25 C

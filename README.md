@@ -55,10 +55,10 @@ Every figure below comes from the schematic, since no block is drawn yet, and na
 
 | Row | Limit | Figure | Run |
 |-----|-------|--------|-----|
-| read_access | at most 4.0 ns | 1.98 (tt), 2.98 (ss), 1.34 (ff), 2.94 (sf), 1.74 ns (fs) | bench read at each corner |
+| read_access | at most 4.0 ns | 1.99 (tt), 2.98 (ss), 1.34 (ff), 2.94 (sf), 1.74 ns (fs) | bench read at each corner |
 | wake_time | at most 60 ns | 48.26 to 48.64 ns over the five corners | bench macro, two samples at each corner |
-| ones_fraction | 0.42 to 0.58 | 0.505 and 0.507 | bench signature, two samples |
-| hamming_distance | 0.45 to 0.55 | 0.493 in both samples | bench signature, two samples |
+| ones_fraction | 0.42 to 0.58 | 0.504 and 0.512 | bench signature, two samples |
+| hamming_distance | 0.45 to 0.55 | 0.493 and 0.492 | bench signature, two samples |
 | flip_fraction | at most 0.10 | 0.006 to 0.070 over the four conditions | bench flips, two samples at each condition |
 | supply_current | at most 120 uA | 166.7 uA, not met | bench macro, tt_025C_1v80, two samples |
 | sense_margin | at least 0 mV | 978 mV worst of 20 samples (offset sigma 5.3 mV) | bench sense, ss_105C_1v62, 20 samples |
