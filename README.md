@@ -104,7 +104,7 @@ Each bench run is one ngspice process on one thread. The table gives the CPU min
 | standby | 1 | 1.0 | 1 |
 | logic | 1 | below 0.1 | 10 |
 
-A four-die wake takes 5.6 GB of memory, so `make test` runs as many simulations side by side as the memory of the machine allows at 6 GB each, after 4 GB for the rest (three on a 24 GB machine). CIWALL
+A four-die wake takes 5.6 GB of memory, so `make test` runs as many simulations side by side as the memory of the machine allows at 6 GB each, after 4 GB for the rest (three on a 24 GB machine). A full `make test` of this revision in a fresh clone with an empty HOME (`bash .ci/run`, 8 cores, 24 GB) took 85 minutes of wall time and ended SIGNOFF OPEN, within the 120-minute limit of CI and over its 30-minute aim.
 
 ## 6. Open items
 
