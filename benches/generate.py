@@ -15,7 +15,7 @@ DIES = 4
 WAKE_SAMPLE = "40n"
 MACRO_PORTS = ("clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 "
                "dout0 dout1 dout2 dout3 ready mode")
-WORDLINES = " ".join(f"wl{row}" for row in range(signature.ROWS))
+WORDLINES = " ".join(f"wl{row}_{leg}" for row in range(signature.ROWS) for leg in range(4))
 BITLINES = " ".join(f"bl{column} blb{column}" for column in range(signature.COLUMNS))
 SELECTS = " ".join(f"sel{leg}" for leg in range(4)) + " " + " ".join(f"sel_n{leg}" for leg in range(4))
 
@@ -63,11 +63,12 @@ def dies():
               "* header and clamps",
               f"xheader soft_en main_en clamp vdd vdda vss {BITLINES} keel_header", "",
               "* predecoder with the address and enables held low, clear on the clamp",
-              f"xdecode vss vss vss vss vss vss vss vss clamp {WORDLINES} {SELECTS} vdd vss keel_predecoder", "",
+              f"xdecode vss vss vss vss vss vss vss clamp {WORDLINES} {SELECTS} vdd vss keel_predecoder", "",
               "* columns without slices, so the data lines float"]
     for column in range(signature.COLUMNS):
         group, leg = divmod(column, 4)
-        lines.append(f"xcol{column:<2} {WORDLINES} pre_n sel{leg} sel_n{leg} bl{column} blb{column} "
+        local = " ".join(f"wl{row}_{leg}" for row in range(signature.ROWS))
+        lines.append(f"xcol{column:<2} {local} pre_n sel{leg} sel_n{leg} bl{column} blb{column} "
                      f"dl{group} dlb{group} vdda vdd vss keel_column")
     lines += ["", ".ends keel_die", "", "* four dies on one set of controls"]
     lines += [f"xdie{number} soft_en main_en clamp pre_n vdd 0 keel_die" for number in range(DIES)]
@@ -153,10 +154,10 @@ def read_deck():
               "xlogic clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3",
               "+ soft_unused main_unused clamp_unused clear_unused ready mode rd wr row0 row1 row2 row3 col0 col1",
               "+ dq0 dq1 dq2 dq3 vdd 0 keel_logic",
-              "xtiming clk rd wr ready pre_n wl_en col_en sae wen vdd 0 keel_timing",
-              f"xdecode row0 row1 row2 row3 col0 col1 wl_en col_en low {WORDLINES} {SELECTS} vdd 0 keel_predecoder",
-              f"xheader high high low vdd vdda 0 {BITLINES} keel_header",
-              f"xarray {WORDLINES} pre_n {SELECTS} wen sae dq0 dq1 dq2 dq3 dout0 dout1 dout2 dout3 {BITLINES} vdda vdd 0 keel_array",
+              "xtiming clk rd wr ready pre_n col_en sae wen vdd 0 keel_timing",
+              f"xdecode row0 row1 row2 row3 col0 col1 col_en low {WORDLINES} {SELECTS} vdd 0 keel_predecoder",
+              f"xarray {WORDLINES} pre_n {SELECTS} wen sae dq0 dq1 dq2 dq3 dout0 dout1 dout2 dout3 "
+              "high high low vdda vdd 0 keel_array",
               "", "* held levels through kit buffers",
               "xbhigh vddb 0 0 vddb vddb high sky130_fd_sc_hd__buf_2",
               "xblow  0    0 0 vddb vddb low  sky130_fd_sc_hd__buf_2", "",
@@ -168,6 +169,71 @@ def read_deck():
     lines += cell_conditions("xarray")
     lines += ["", f".tran 0.5n {stop:g}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata read.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3)", ".endc", "", ".end"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Energy block bench
+# ----------------------------------------------------------------------------
+# The read bench's frame with one supply a block, run over the macro's
+# pattern of alternating writes and reads.
+
+ENERGY_SUPPLIES = ("logic", "timing", "decode", "array")
+ENERGY_FIRST_EDGE = 7
+
+
+def energy_accesses():
+    found = []
+    for row in range(macro.PATTERN_ROWS):
+        write_edge = ENERGY_FIRST_EDGE + 2 * row
+        found.append(macro.Access(write_edge, True, macro.pattern_address(row), macro.pattern_data(row)))
+        found.append(macro.Access(write_edge + 1, False, macro.pattern_address(row)))
+    return found
+
+
+def energy_deck():
+    accesses = energy_accesses()
+    steps = macro.levels(accesses, wake_drop=False, func=False)
+    steps["func"] = [(0.0, 0), (macro.input_time(ENERGY_FIRST_EDGE - 1), 1)]
+    stop = macro.edge(accesses[-1].edge + 1) + 1
+    lines = ["KEEL energy bench: charge per access of each block, alternating writes and reads", ""]
+    lines += banner("energy.sp", "Split-supply run of the macro's access pattern", " from keel/macro.py")
+    lines += [".include ../../build/logic/keel_logic.spice",
+              ".include ../../spice/keel_column.spice",
+              ".include ../../spice/keel_rwslice.spice",
+              ".include ../../spice/keel_array.spice", "",
+              "* one supply a block",
+              *(f"v{name:<7} vdd_{name:<7} 0 {{vdd}}" for name in ENERGY_SUPPLIES),
+              "vbench   vddb   0 {vdd}", "",
+              "xlogic clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3",
+              "+ soft_unused main_unused clamp_unused clear_unused ready mode rd wr row0 row1 row2 row3 col0 col1",
+              "+ dq0 dq1 dq2 dq3 vdd_logic 0 keel_logic",
+              "xtiming clk rd wr ready pre_n col_en sae wen vdd_timing 0 keel_timing",
+              f"xdecode row0 row1 row2 row3 col0 col1 col_en low {WORDLINES} {SELECTS} vdd_decode 0 keel_predecoder",
+              f"xarray {WORDLINES} pre_n {SELECTS} wen sae dq0 dq1 dq2 dq3 dout0 dout1 dout2 dout3 "
+              "high high low vdda vdd_array 0 keel_array",
+              "", "* held levels through kit buffers",
+              "xbhigh vddb 0 0 vddb vddb high sky130_fd_sc_hd__buf_2",
+              "xblow  0    0 0 vddb vddb low  sky130_fd_sc_hd__buf_2", "",
+              "* loads of the unused logic outputs",
+              *(f"c{name} {name} 0 5f" for name in ("soft_unused", "main_unused", "clamp_unused", "clear_unused", "mode")),
+              "", "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), "",
+              "* clock, 100 MHz with 100 ps edges", *clock(), "",
+              "* inputs", *inputs(steps), "", "* cells"]
+    lines += cell_conditions("xarray")
+    lines += ["", f".tran 0.25n {stop:g}n", ""]
+    for name in ENERGY_SUPPLIES:
+        for kind, write in (("write", True), ("read", False)):
+            terms = []
+            for number, access in enumerate(access for access in accesses if access.write == write):
+                label = f"q_{name}_{kind}{number}"
+                lines.append(f".meas tran {label} integ i(v{name}) from={macro.edge(access.edge)}n "
+                             f"to={macro.edge(access.edge + 1)}n")
+                terms.append(label)
+            count = len(terms)
+            lines.append(f".meas tran {name}_{kind}_pj param='-({' + '.join(terms)})*vdd*1e12/{count}'")
+        lines.append("")
+    lines += [".end"]
     return lines
 
 
@@ -214,7 +280,7 @@ def clock_steps(count):
 # ----------------------------------------------------------------------------
 
 FILES = {"benches/dies.spice": dies, "benches/macro.sp": macro_deck, "benches/read.sp": read_deck,
-         "benches/standby.sp": standby_deck}
+         "benches/standby.sp": standby_deck, "benches/blocks/energy.sp": energy_deck}
 
 
 def main():

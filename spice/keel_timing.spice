@@ -2,7 +2,7 @@
 * keel_timing.spice   Self-timed access pulses from clk
 * ============================================================================
 
-.subckt keel_timing clk rd wr ready pre_n wl_en col_en sae wen vdd vss
+.subckt keel_timing clk rd wr ready pre_n col_en sae wen vdd vss
 
 * ----------------------------------------------------------------------------
 * Delay chain
@@ -113,14 +113,11 @@ xopen_n_ne   open_n_write write       vss          vss sky130_fd_pr__nfet_01v8 w
 * taper, about four per stage
 xwindow_pu   window       open_n      vdd          vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xwindow_pd   window       open_n      vss          vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xwindow_n_pu window_n     window      vdd          vdd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
-xwindow_n_pd window_n     window      vss          vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08  ps=3.08
+xwindow_n_pu window_n     window      vdd          vdd sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98  ps=2.98
+xwindow_n_pd window_n     window      vss          vss sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78  ps=1.78
 
-* 16 final NAND inputs and wire, about 60 fF
-xwl_en_pu    wl_en        window_n    vdd          vdd sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
-xwl_en_pd    wl_en        window_n    vss          vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-
-* four column NAND inputs and wire, about 15 fF
+* four column NAND inputs and wire, about 15 fF; the column NANDs time both
+* the mux legs and the local wordlines
 xcol_en_pu   col_en       window_n    vdd          vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 xcol_en_pd   col_en       window_n    vss          vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
