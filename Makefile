@@ -34,7 +34,7 @@ LOGIC_YOSYS = \
 	write_json $(LOGIC_DIR)/keel_logic.json; \
 	write_verilog -noattr -noexpr $(LOGIC_DIR)/keel_logic.v
 
-.PHONY: all deps logic logic-bench benches wake test clean check-pdk
+.PHONY: all deps logic logic-bench benches layout layout-png wake test clean check-pdk
 
 # ----------------------------------------------------------------------------
 # Everything from source
@@ -64,6 +64,21 @@ $(LOGIC_DIR)/keel_logic.spice: $(LOGIC_DIR)/keel_logic.json keel/gatenetlist.py
 
 logic-bench:
 	bash benches/logic_bench.sh
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# PYTHON_EXE is a Python with the klayout module.
+
+PYTHON_EXE ?= python3
+LAYOUT_DIR := build/layout
+
+layout: $(LAYOUT_DIR)/keel_column.gds $(LAYOUT_DIR)/keel_rwslice.gds
+
+$(LAYOUT_DIR)/keel_column.gds $(LAYOUT_DIR)/keel_rwslice.gds &: layout/keel_layout.py \
+		spice/keel_bitcell.spice spice/keel_precharge.spice spice/keel_muxleg.spice \
+		spice/keel_writedriver.spice spice/keel_sense.spice
+	$(PYTHON_EXE) layout/keel_layout.py --out $(LAYOUT_DIR)
 
 # ----------------------------------------------------------------------------
 # Generated bench decks
@@ -97,4 +112,4 @@ check-pdk:
 # ----------------------------------------------------------------------------
 
 clean:
-	rm -rf build/logic build/logic_bench build/signoff build/deps.stamp
+	rm -rf build/logic build/logic_bench build/layout build/signoff build/deps.stamp

@@ -18,10 +18,4 @@ xpd_qb  qb q  vss  vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2
 xpg_q   bl  wl q  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 xpg_qb  blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
-* estimated wire loads, explicit C
-* 1.6 um of metal 1 bitline and 2.4 um of poly and metal 1 wordline in each cell
-cbl   bl  vss 0.35f
-cblb  blb vss 0.35f
-cwl   wl  vss 0.5f
-
 .ends keel_bitcell

@@ -13,8 +13,4 @@ xp_bl   bl  sel_n dl  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xn_blb  blb sel   dlb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_blb  blb sel_n dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* estimated wire load of the data-line stub, explicit C
-cdl   dl  0 1f
-cdlb  dlb 0 1f
-
 .ends keel_muxleg

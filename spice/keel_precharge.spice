@@ -12,8 +12,4 @@ xpc_blb  blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * equalizer
 xeq      bl  pre_n blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire load, explicit C
-cbl   bl  0 0.3f
-cblb  blb 0 0.3f
-
 .ends keel_precharge
