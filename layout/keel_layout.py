@@ -149,6 +149,7 @@ class Canvas:
         self.cell.shapes(self.index[layer]).insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
 
     def square(self, layer, x, y, size):
+        x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
@@ -471,6 +472,358 @@ def contact_rows(width):
 
 
 # ----------------------------------------------------------------------------
+# Read-write slice
+# ----------------------------------------------------------------------------
+# Every device is a vertical stick: contacted nodes and horizontal gates, W
+# across. Each net has vertical met2 tracks. Gates reach the outer tracks on
+# poly, nodes reach the inner tracks on met1 stubs, and horizontal met1
+# jumpers join the tracks of one net. The sense amplifier is drawn in mirrored
+# pairs about x = 0, its a side on the left, with the tail on the axis.
+
+OUTER = [5.36 - 0.42 * i for i in range(6)]      # distance from the axis
+INNER = [0.42 * i for i in range(7)]
+DIFF_EDGE = OUTER[-1] - CONTACT / 2 - PAD_TO_DIFF
+TAP_HALF = 2.8
+
+
+class Tracks:
+    def __init__(self):
+        self.spans = {}
+
+    def touch(self, net, x, y):
+        key = (net, round(x, 3))
+        low, high = self.spans.get(key, (y, y))
+        self.spans[key] = (min(low, y), max(high, y))
+
+    def draw(self, c):
+        keys = sorted(self.spans)
+        for i, (net, x) in enumerate(keys):
+            low, high = self.spans[(net, x)]
+            for other, x2 in keys[i + 1:]:
+                low2, high2 = self.spans[(other, x2)]
+                if other != net and abs(x - x2) < TRACK_PITCH - 1e-6 and low < high2 + 0.6 and low2 < high + 0.6:
+                    raise SystemExit(f"keel_layout: tracks {net} and {other} collide at x = {x}")
+            c.box("met2", x - TRACK / 2, low - 0.2, x + TRACK / 2, high + 0.2)
+
+
+class Stick:
+    """One diffusion with its nodes, gates and their wiring, on one side of the axis."""
+
+    def __init__(self, kind, width, nodes, gates, outer, inner, comb=None):
+        self.kind, self.width = kind, width
+        self.nodes, self.gates = nodes, gates
+        self.outer, self.inner = outer, inner
+        self.comb = comb
+        self.height = 2 * (DIFF_END + CONTACT / 2) + sum(2 * (CONTACT / 2 + GATE_CONTACT) + l for _, l in gates)
+
+    def draw(self, c, tracks, side, bottom):
+        """side -1 draws left of the axis, +1 mirrors it to the right."""
+        def x(distance):
+            return side * distance
+
+        near, far = DIFF_EDGE - self.width, DIFF_EDGE
+        c.box("diff", x(far), bottom, x(near), bottom + self.height)
+
+        # nodes
+        count = max(1, int((self.width - 0.08 - CONTACT) / 0.34 + 1e-9) + 1)
+        span = (count - 1) * 0.34
+        centre = (near + far) / 2
+        strip = (centre - span / 2 - 0.165, centre + span / 2 + 0.165)
+        y = bottom + DIFF_END + CONTACT / 2
+        node_y = []
+        for i, net in enumerate(self.nodes):
+            node_y.append(y)
+            for k in range(count):
+                c.licon(x(centre - span / 2 + k * 0.34), y)
+            c.box("li", x(strip[0]), y - 0.085, x(strip[1]), y + 0.085)
+            if net is not None:
+                track = self.inner[net]
+                at = min(max(track, strip[0] + 0.085), strip[1] - 0.085)
+                c.mcon(x(at), y)
+                c.box("met1", x(min(at - 0.145, track - 0.16)), y - STUB / 2,
+                      x(max(at + 0.145, track + 0.16)), y + STUB / 2)
+                c.via(x(track), y)
+                tracks.touch(net, x(track), y)
+            if i < len(self.gates):
+                y += 2 * (CONTACT / 2 + GATE_CONTACT) + self.gates[i][1]
+
+        # gates
+        comb = [i for i, (net, _) in enumerate(self.gates) if net == self.comb]
+        for i, (net, length) in enumerate(self.gates):
+            if net == "dummy":
+                self.dummy(c, x, i, node_y, length, near, far, strip)
+                continue
+            if net == "rail":
+                net = "vdd" if self.kind == "p" else "vss"
+            y_gate = node_y[i] + CONTACT / 2 + GATE_CONTACT + length / 2
+            reach = near - POLY_END
+            combed = i in comb
+            if combed:
+                reach = near - POLY_END
+                c.box("poly", x(far + POLY_END + 0.17), y_gate - length / 2, x(reach), y_gate + length / 2)
+                if i != comb[len(comb) // 2]:
+                    continue
+            track = self.outer["rail" if net in ("vdd", "vss") else net]
+            c.box("poly", x(track), y_gate - length / 2, x(reach), y_gate + length / 2)
+            c.box("poly", x(track) - 0.165, y_gate - 0.135, x(track) + 0.165, y_gate + 0.135)
+            c.licon(x(track), y_gate)
+            c.box("li", x(track) - 0.085, y_gate - 0.175, x(track) + 0.085, y_gate + 0.175)
+            c.up_to_met2(x(track), y_gate, tall=True)
+            tracks.touch(net, x(track), y_gate)
+        if comb:
+            first = node_y[comb[0]] + CONTACT / 2 + GATE_CONTACT
+            last = node_y[comb[-1]] + CONTACT / 2 + GATE_CONTACT + self.gates[comb[-1]][1]
+            c.box("poly", x(far + POLY_END), first, x(far + POLY_END + 0.17), last)
+        return bottom + self.height
+
+    def dummy(self, c, x, index, node_y, length, near, far, strip):
+        """End gate tied on the inner side to the node outside it, so it is shorted."""
+        end = 0 if index == 0 else len(self.nodes) - 1
+        inner = 1 if index == 0 else len(self.nodes) - 2
+        if self.nodes[end] != self.nodes[inner]:
+            raise SystemExit("keel_layout: a dummy gate needs the same net on both sides")
+        y_gate = node_y[index] + CONTACT / 2 + GATE_CONTACT + length / 2
+        y_node = node_y[end]
+        pad = near - PAD_TO_DIFF - CONTACT / 2
+        c.box("poly", x(pad - 0.165), y_gate - length / 2, x(far + POLY_END), y_gate + length / 2)
+        c.box("poly", x(pad) - 0.165, y_gate - 0.135, x(pad) + 0.165, y_gate + 0.135)
+        c.licon(x(pad), y_gate)
+        c.box("npc", x(pad) - 0.185, y_gate - 0.185, x(pad) + 0.185, y_gate + 0.185)
+        c.box("li", x(pad - 0.085), min(y_gate - 0.175, y_node - 0.085),
+              x(pad + 0.085), max(y_gate + 0.175, y_node + 0.085))
+        c.box("li", x(pad - 0.085), y_node - 0.085, x(strip[0] + 0.1), y_node + 0.085)
+
+
+def fingers(sizes, name, kind, nets, count):
+    w, l = sizes.expect(name, kind, nets)
+    return round(w / count, 4), l
+
+
+class Slice:
+    def __init__(self, layout, column_width):
+        self.width = 4 * column_width
+        self.half = self.width / 2
+        if OUTER[0] + 0.22 > self.half:
+            raise SystemExit("keel_layout: four columns are too narrow for the slice tracks")
+        self.cell = layout.create_cell("keel_rwslice")
+        c = Canvas(layout, self.cell)
+        self.c = c
+        tracks = Tracks()
+        self.tracks = tracks
+
+        pre = Sizes("keel_precharge")
+        write = Sizes("keel_writedriver")
+        sense = Sizes("keel_sense")
+
+        # track maps: outer (gates) and inner (nodes), as distance from the axis
+        o = OUTER
+        i = INNER
+        write_outer = {"dlb": o[0], "dl": o[1], "wen": o[2], "pre_n": o[3], "din": o[4], "din_n": o[5]}
+        write_inner = {"dl": i[1], "din_n": i[2], "vdd": i[4], "vss": i[5]}
+        write_inner_right = {"dlb": i[1], "vdd": i[4], "vss": i[5]}
+        a_outer = {"lb": o[0], "qb": o[1], "dl": o[2], "la": o[3], "rail": o[4], "sae": o[5]}
+        a_inner = {"tail": i[0], "xa": i[1], "la": i[2], "q": i[3], "vdd": i[4], "vss": i[5], "dout": i[6]}
+        b_outer = {"la": o[0], "q": o[1], "dlb": o[2], "lb": o[3], "rail": o[4], "sae": o[5]}
+        b_inner = {"tail": i[0], "xb": i[1], "lb": i[2], "qb": i[3], "vdd": i[4], "vss": i[5]}
+
+        def both(inner, right):
+            """Node map for a left stick whose nodes may lie on tracks right of the axis."""
+            merged = dict(inner)
+            merged.update({net: -x for net, x in right.items() if net not in inner})
+            return merged
+
+        write_nodes = both(write_inner, write_inner_right)
+
+        # write path sticks (left side only)
+        def single(kind, name_sizes, nodes, gates, comb=None):
+            return Stick(kind, name_sizes, nodes, gates, write_outer, write_nodes, comb)
+
+        w_pc, l_pc = pre.expect("xpc_bl", "pfet", ["bl", "pre_n", "vdd", "vdd"])
+        w_pcb, l_pcb = pre.expect("xpc_blb", "pfet", ["blb", "pre_n", "vdd", "vdd"])
+        w_eq, l_eq = pre.expect("xeq", "pfet", ["bl", "pre_n", "blb", "vdd"])
+        pre.check_all_drawn()
+        w_ip, l_ip = write.expect("xinv_p", "pfet", ["din_n", "din", "vdd", "vdd"])
+        w_in, l_in = write.expect("xinv_n", "nfet", ["din_n", "din", "vss", "vss"])
+        w_ud, l_ud = write.expect("xup_dl", "pfet", ["dl", "dlb", "vdd", "vdd"])
+        w_udb, l_udb = write.expect("xup_dlb", "pfet", ["dlb", "dl", "vdd", "vdd"])
+        w_ed, l_ed = write.expect("xen_dl", "nfet", ["dl", "wen", "sdl", "vss"])
+        w_dd, l_dd = write.expect("xdat_dl", "nfet", ["sdl", "din_n", "vss", "vss"])
+        w_edb, l_edb = write.expect("xen_dlb", "nfet", ["dlb", "wen", "sdlb", "vss"])
+        w_ddb, l_ddb = write.expect("xdat_dlb", "nfet", ["sdlb", "din", "vss", "vss"])
+        write.check_all_drawn()
+        if w_ed != w_dd or w_edb != w_ddb:
+            raise SystemExit("keel_layout: a write stack is drawn on one diffusion, its devices must be equally wide")
+
+        write_p = [
+            single("p", w_pc, ["vdd", "dl"], [("pre_n", l_pc)]),
+            single("p", w_eq, ["dl", "dlb"], [("pre_n", l_eq)]),
+            single("p", w_pcb, ["dlb", "vdd"], [("pre_n", l_pcb)]),
+            single("p", w_ud, ["vdd", "dl"], [("dlb", l_ud)]),
+            single("p", w_udb, ["dlb", "vdd"], [("dl", l_udb)]),
+            single("p", w_ip, ["vdd", "din_n"], [("din", l_ip)]),
+        ]
+        write_n = [
+            single("n", w_in, ["din_n", "vss"], [("din", l_in)]),
+            single("n", w_ed, ["dl", None, "vss"], [("wen", l_ed), ("din_n", l_dd)]),
+            single("n", w_edb, ["dlb", None, "vss"], [("wen", l_edb), ("din", l_ddb)]),
+        ]
+
+        # sense sticks, a side; the b side is its mirror
+        w_lp, l_lp = fingers(sense, "xlp_a", "pfet", ["la", "lb", "vdd", "vdd"], 2)
+        fingers(sense, "xlp_b", "pfet", ["lb", "la", "vdd", "vdd"], 2)
+        w_rs, l_rs = sense.expect("xrs_la", "pfet", ["la", "sae", "vdd", "vdd"])
+        for name, node in (("xrs_lb", "lb"), ("xrs_xa", "xa"), ("xrs_xb", "xb")):
+            if sense.expect(name, "pfet", [node, "sae", "vdd", "vdd"]) != (w_rs, l_rs):
+                raise SystemExit("keel_layout: the four resets share one drawing and must match")
+        w_pa, l_pa = sense.expect("xna_pa", "pfet", ["q", "la", "vdd", "vdd"])
+        sense.expect("xnb_pa", "pfet", ["qb", "lb", "vdd", "vdd"])
+        w_pb, l_pb = sense.expect("xna_pb", "pfet", ["q", "qb", "vdd", "vdd"])
+        sense.expect("xnb_pb", "pfet", ["qb", "q", "vdd", "vdd"])
+        w_dp, l_dp = fingers(sense, "xdrv_p", "pfet", ["dout", "qb", "vdd", "vdd"], 2)
+        w_ln, l_ln = fingers(sense, "xln_a", "nfet", ["la", "lb", "xa", "vss"], 4)
+        fingers(sense, "xln_b", "nfet", ["lb", "la", "xb", "vss"], 4)
+        w_ip2, l_ip2 = fingers(sense, "xin_a", "nfet", ["xa", "dl", "tail", "vss"], 2)
+        fingers(sense, "xin_b", "nfet", ["xb", "dlb", "tail", "vss"], 2)
+        w_t, l_t = fingers(sense, "xtail", "nfet", ["tail", "sae", "vss", "vss"], 2)
+        w_nb, l_nb = sense.expect("xna_nb", "nfet", ["q", "qb", "na", "vss"])
+        w_na, l_na = sense.expect("xna_na", "nfet", ["na", "la", "vss", "vss"])
+        sense.expect("xnb_nb", "nfet", ["qb", "q", "nb", "vss"])
+        sense.expect("xnb_na", "nfet", ["nb", "lb", "vss", "vss"])
+        w_dn, l_dn = sense.expect("xdrv_n", "nfet", ["dout", "qb", "vss", "vss"])
+        sense.check_all_drawn()
+        if w_nb != w_na:
+            raise SystemExit("keel_layout: a NAND stack is drawn on one diffusion, its devices must be equally wide")
+
+        def pair(kind, width, nodes, gates, comb=None, a_only=False):
+            """A sticks in a and b form; b swaps the a and b nets."""
+            swap = {"la": "lb", "lb": "la", "xa": "xb", "q": "qb", "qb": "q", "dl": "dlb"}
+            a = Stick(kind, width, nodes, gates, a_outer, a_inner, comb)
+            if a_only:
+                return a, None
+            b = Stick(kind, width, [swap.get(n, n) if n else n for n in nodes],
+                      [(swap.get(n, n), l) for n, l in gates], b_outer, b_inner, swap.get(comb, comb))
+            return a, b
+
+        sense_p = [
+            pair("p", w_lp, ["vdd", "vdd", "la", "vdd", "vdd"],
+                 [("rail", l_lp), ("lb", l_lp), ("lb", l_lp), ("rail", l_lp)], comb="lb"),
+            pair("p", w_rs, ["la", "vdd", "xa"], [("sae", l_rs), ("sae", l_rs)], comb="sae"),
+            pair("p", w_pa, ["vdd", "q"], [("la", l_pa)]),
+            pair("p", w_pb, ["q", "vdd"], [("qb", l_pb)]),
+            pair("p", w_dp, ["vdd", "dout", "vdd"], [("qb", l_dp), ("qb", l_dp)], comb="qb", a_only=True),
+        ]
+        sense_n = [
+            pair("n", w_ln, ["xa", "xa", "la", "xa", "la", "xa", "xa"],
+                 [("dummy", l_ln)] + [("lb", l_ln)] * 4 + [("dummy", l_ln)], comb="lb"),
+            pair("n", w_ip2, ["tail", "tail", "xa", "tail", "tail"],
+                 [("dummy", l_ip2), ("dl", l_ip2), ("dl", l_ip2), ("dummy", l_ip2)], comb="dl"),
+            pair("n", w_t, ["tail", "vss"], [("sae", l_t)]),
+            pair("n", w_nb, ["q", None, "vss"], [("qb", l_nb), ("la", l_na)]),
+            pair("n", w_dn, ["dout", "vss"], [("qb", l_dn)], a_only=True),
+        ]
+
+        # rows, top down
+        y = -0.6
+        well_tops, well_bottoms = [], []
+        self.rail(y, "vdd", "n", [i[4], -i[4]])
+        top_p = y - 0.125 - DIFF_SPACE
+        y = self.stack([(s, None) for s in write_p], top_p)
+        self.implant("psdm", y, top_p)
+        well_tops.append(-0.6 + 0.125 + WELL_P)
+        well_bottoms.append(y - WELL_P)
+        y_jump = y - WELL_P - 0.3
+        self.jumper(y_jump, "din_n", [-write_outer["din_n"], -write_inner["din_n"]])
+        y_rail = y_jump - 0.42
+        self.rail(y_rail, "vss", "p", [-i[5], i[5]])
+        top_n = y_rail - 0.125 - DIFF_SPACE
+        y = self.stack([(s, None) for s in write_n], top_n)
+        self.implant("nsdm", y, top_n)
+        y_jump = y - 0.42
+        self.jumper(y_jump, "dl", [-write_outer["dl"], -write_inner["dl"], -a_outer["dl"]])
+        self.jumper(y_jump - 0.42, "dlb", [-write_outer["dlb"], write_inner_right["dlb"], b_outer["dlb"]])
+        y_rail = y_jump - 0.42 - WELL_N - 0.3
+        self.rail(y_rail, "vdd", "n", [-i[4], i[4], -a_outer["rail"], b_outer["rail"]])
+        well_tops.append(y_rail + 0.125 + WELL_P)
+        top_p = y_rail - 0.125 - DIFF_SPACE
+        y = self.stack(sense_p, top_p)
+        self.implant("psdm", y, top_p)
+        well_bottoms.append(y - WELL_P)
+        y_jump = y - WELL_P - 0.3
+        for net, xs in (("la", [-a_outer["la"], -a_inner["la"], b_outer["la"]]),
+                        ("lb", [-a_outer["lb"], b_inner["lb"], b_outer["lb"]]),
+                        ("q", [-a_inner["q"], b_outer["q"]]),
+                        ("qb", [-a_outer["qb"], b_inner["qb"]]),
+                        ("sae", [-a_outer["sae"], b_outer["sae"]])):
+            self.jumper(y_jump, net, xs)
+            y_jump -= 0.42
+        y_rail = y_jump
+        self.rail(y_rail, "vss", "p", [-i[5], i[5], -a_outer["rail"], b_outer["rail"]])
+        top_n = y_rail - 0.125 - DIFF_SPACE
+        y = self.stack(sense_n, top_n)
+        self.implant("nsdm", y, top_n)
+        y_rail = y - DIFF_SPACE - 0.125
+        self.rail(y_rail, "vss", "p", [-i[5], i[5], -a_outer["rail"], b_outer["rail"]])
+        self.bottom = y_rail - 0.4
+        for top, bottom in zip(well_tops, well_bottoms):
+            c.box("nwell", -self.half, bottom, self.half, top)
+
+        # npc bands over the gate contacts
+        for side in (-1, 1):
+            c.box("npc", side * (OUTER[-1] - 0.185), self.bottom + 0.2, side * (OUTER[0] + 0.185), -0.3)
+
+        tracks.draw(c)
+        self.height = -self.bottom
+        self.label_ports(write_outer, write_inner, write_inner_right, a_outer, a_inner)
+
+    def stack(self, rows, top):
+        """Stick rows from top down, each row a stick on the left and its mirror on the right."""
+        y = top
+        for left, right in rows:
+            height = max(s.height for s in (left, right) if s)
+            bottom = y - height
+            left.draw(self.c, self.tracks, -1, bottom)
+            if right:
+                right.draw(self.c, self.tracks, 1, bottom)
+            y = bottom - DIFF_SPACE
+        return y + DIFF_SPACE
+
+    def implant(self, layer, low, high):
+        self.c.box(layer, -DIFF_EDGE - IMPLANT, low - IMPLANT, DIFF_EDGE + IMPLANT, high + IMPLANT)
+
+    def rail(self, y, net, kind, xs):
+        c = self.c
+        c.box("met1", -self.half, y - 0.13, self.half, y + 0.13)
+        c.box("tap", -TAP_HALF, y - 0.125, TAP_HALF, y + 0.125)
+        c.box("nsdm" if kind == "n" else "psdm", -TAP_HALF - IMPLANT, y - 0.25, TAP_HALF + IMPLANT, y + 0.25)
+        c.box("li", -TAP_HALF + 0.04, y - 0.085, TAP_HALF - 0.04, y + 0.085)
+        for k in range(12):
+            x = -TAP_HALF + 0.3 + k * (2 * TAP_HALF - 0.6) / 11
+            c.licon(x, y)
+            c.mcon(x, y)
+        for x in xs:
+            c.via(x, y)
+            self.tracks.touch(net, x, y)
+        self.rails = getattr(self, "rails", []) + [(net, y)]
+
+    def jumper(self, y, net, xs):
+        self.c.box("met1", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
+        for x in xs:
+            self.c.via(x, y)
+            self.tracks.touch(net, x, y)
+
+    def label_ports(self, write_outer, write_inner, write_inner_right, a_outer, a_inner):
+        spans = self.tracks.spans
+        for net, x in (("pre_n", -write_outer["pre_n"]), ("wen", -write_outer["wen"]),
+                       ("din", -write_outer["din"]), ("sae", -a_outer["sae"]),
+                       ("dl", -write_inner["dl"]), ("dlb", write_inner_right["dlb"]),
+                       ("dout", -a_inner["dout"])):
+            low, high = spans[(net, round(x, 3))]
+            self.c.label("met2", net, x, (low + high) / 2)
+        for net, y in self.rails[:2]:
+            self.c.label("met1", net, -self.half + 0.3, y)
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -496,8 +849,11 @@ def main():
     bitcell = Bitcell(layout)
     column = Column(layout, bitcell)
     write(layout, column.cell, os.path.join(args.out, "keel_column.gds"))
+    rwslice = Slice(layout, column.width)
+    write(layout, rwslice.cell, os.path.join(args.out, "keel_rwslice.gds"))
     print(f"keel_bitcell  {2 * bitcell.half:.3f} x {bitcell.height:.3f} um")
     print(f"keel_column   {column.width:.3f} x {column.height:.3f} um")
+    print(f"keel_rwslice  {rwslice.width:.3f} x {rwslice.height:.3f} um")
 
 
 if __name__ == "__main__":
