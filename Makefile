@@ -80,6 +80,10 @@ $(LAYOUT_DIR)/keel_column.gds $(LAYOUT_DIR)/keel_rwslice.gds &: layout/keel_layo
 		spice/keel_writedriver.spice spice/keel_sense.spice
 	$(PYTHON_EXE) layout/keel_layout.py --out $(LAYOUT_DIR)
 
+# The picture is committed, this target redraws it from the column's GDS.
+layout-png: $(LAYOUT_DIR)/keel_column.gds
+	$(PYTHON_EXE) layout/keel_png.py $< doc/keel_column.png
+
 # ----------------------------------------------------------------------------
 # Generated bench decks
 # ----------------------------------------------------------------------------
