@@ -509,8 +509,9 @@ class Tracks:
 class Stick:
     """One diffusion with its nodes, gates and their wiring, on one side of the axis."""
 
-    def __init__(self, kind, width, nodes, gates, outer, inner, comb=None):
+    def __init__(self, kind, width, nodes, gates, outer, inner, comb=None, centred=False):
         self.kind, self.width = kind, width
+        self.centred = centred
         self.nodes, self.gates = nodes, gates
         self.outer, self.inner = outer, inner
         self.comb = comb
@@ -522,6 +523,8 @@ class Stick:
             return side * distance
 
         near, far = DIFF_EDGE - self.width, DIFF_EDGE
+        if self.centred:
+            near, far = -self.width / 2, self.width / 2
         c.box("diff", x(far), bottom, x(near), bottom + self.height)
 
         # nodes
@@ -618,8 +621,9 @@ class Slice:
         # track maps: outer (gates) and inner (nodes), as distance from the axis
         o = OUTER
         i = INNER
-        write_outer = {"dlb": o[0], "dl": o[1], "wen": o[2], "pre_n": o[3], "din": o[4], "din_n": o[5]}
-        write_inner = {"dl": i[1], "din_n": i[2], "vdd": i[4], "vss": i[5]}
+        write_outer = {"dl": o[1], "wen": o[2], "pre_n": o[3], "din": o[4], "din_n": o[5]}
+        write_outer_right = {"dlb": o[1], "wen": o[2], "pre_n": o[3], "din": o[4]}
+        write_inner = {"dl": i[1], "din_n": i[6], "vdd": i[4], "vss": i[5]}
         write_inner_right = {"dlb": i[1], "vdd": i[4], "vss": i[5]}
         a_outer = {"lb": o[0], "qb": o[1], "dl": o[2], "la": o[3], "rail": o[4], "sae": o[5]}
         a_inner = {"tail": i[0], "xa": i[1], "la": i[2], "q": i[3], "vdd": i[4], "vss": i[5], "dout": i[6]}
@@ -633,10 +637,14 @@ class Slice:
             return merged
 
         write_nodes = both(write_inner, write_inner_right)
+        write_nodes_right = both(write_inner_right, write_inner)
 
-        # write path sticks (left side only)
-        def single(kind, name_sizes, nodes, gates, comb=None):
-            return Stick(kind, name_sizes, nodes, gates, write_outer, write_nodes, comb)
+        # write path sticks; a stick alone in its row may reach tracks across the axis
+        def left(kind, width, nodes, gates):
+            return Stick(kind, width, nodes, gates, write_outer, write_nodes)
+
+        def right(kind, width, nodes, gates):
+            return Stick(kind, width, nodes, gates, write_outer_right, write_nodes_right)
 
         w_pc, l_pc = pre.expect("xpc_bl", "pfet", ["bl", "pre_n", "vdd", "vdd"])
         w_pcb, l_pcb = pre.expect("xpc_blb", "pfet", ["blb", "pre_n", "vdd", "vdd"])
@@ -654,18 +662,21 @@ class Slice:
         if w_ed != w_dd or w_edb != w_ddb:
             raise SystemExit("keel_layout: a write stack is drawn on one diffusion, its devices must be equally wide")
 
+        if (w_pc, l_pc) != (w_pcb, l_pcb) or (w_ud, l_ud) != (w_udb, l_udb) or (w_ed, l_ed) != (w_edb, l_edb):
+            raise SystemExit("keel_layout: the dl and dlb halves of the write path are drawn as mirrors and must match")
         write_p = [
-            single("p", w_pc, ["vdd", "dl"], [("pre_n", l_pc)]),
-            single("p", w_eq, ["dl", "dlb"], [("pre_n", l_eq)]),
-            single("p", w_pcb, ["dlb", "vdd"], [("pre_n", l_pcb)]),
-            single("p", w_ud, ["vdd", "dl"], [("dlb", l_ud)]),
-            single("p", w_udb, ["dlb", "vdd"], [("dl", l_udb)]),
-            single("p", w_ip, ["vdd", "din_n"], [("din", l_ip)]),
+            (left("p", w_pc, ["vdd", "dl"], [("pre_n", l_pc)]),
+             right("p", w_pcb, ["vdd", "dlb"], [("pre_n", l_pcb)])),
+            (Stick("p", w_eq, ["dl", "dlb"], [("pre_n", l_eq)], write_outer,
+                   {"dl": i[1], "dlb": -i[1]}, centred=True), None),
+            (left("p", w_udb, ["vdd", "dlb"], [("dl", l_udb)]), None),
+            (None, right("p", w_ud, ["vdd", "dl"], [("dlb", l_ud)])),
+            (left("p", w_ip, ["vdd", "din_n"], [("din", l_ip)]), None),
         ]
         write_n = [
-            single("n", w_in, ["din_n", "vss"], [("din", l_in)]),
-            single("n", w_ed, ["dl", None, "vss"], [("wen", l_ed), ("din_n", l_dd)]),
-            single("n", w_edb, ["dlb", None, "vss"], [("wen", l_edb), ("din", l_ddb)]),
+            (left("n", w_in, ["din_n", "vss"], [("din", l_in)]), None),
+            (left("n", w_ed, ["dl", None, "vss"], [("wen", l_ed), ("din_n", l_dd)]),
+             right("n", w_edb, ["dlb", None, "vss"], [("wen", l_edb), ("din", l_ddb)])),
         ]
 
         # sense sticks, a side; the b side is its mirror
@@ -725,23 +736,26 @@ class Slice:
         # rows, top down
         y = -0.6
         well_tops, well_bottoms = [], []
-        self.rail(y, "vdd", "n", [i[4], -i[4]])
+        self.rail(y, "vdd", "n", [-i[4], i[4]])
         top_p = y - 0.125 - DIFF_SPACE
-        y = self.stack([(s, None) for s in write_p], top_p)
+        y = self.stack(write_p, top_p)
         self.implant("psdm", y, top_p)
         well_tops.append(-0.6 + 0.125 + WELL_P)
         well_bottoms.append(y - WELL_P)
         y_jump = y - WELL_P - 0.3
         self.jumper(y_jump, "din_n", [-write_outer["din_n"], -write_inner["din_n"]])
+        for net in ("pre_n", "din", "wen"):
+            y_jump -= 0.42
+            self.jumper(y_jump, net, [-write_outer[net], write_outer_right[net]])
         y_rail = y_jump - 0.42
         self.rail(y_rail, "vss", "p", [-i[5], i[5]])
         top_n = y_rail - 0.125 - DIFF_SPACE
-        y = self.stack([(s, None) for s in write_n], top_n)
+        y = self.stack(write_n, top_n)
         self.implant("nsdm", y, top_n)
         y_jump = y - 0.42
         self.jumper(y_jump, "dl", [-write_outer["dl"], -write_inner["dl"], -a_outer["dl"]])
-        self.jumper(y_jump - 0.42, "dlb", [-write_outer["dlb"], write_inner_right["dlb"], b_outer["dlb"]])
-        y_rail = y_jump - 0.42 - WELL_N - 0.3
+        self.jumper(y_jump, "dlb", [write_outer_right["dlb"], write_inner_right["dlb"], b_outer["dlb"]])
+        y_rail = y_jump - WELL_N - 0.3
         self.rail(y_rail, "vdd", "n", [-i[4], i[4], -a_outer["rail"], b_outer["rail"]])
         well_tops.append(y_rail + 0.125 + WELL_P)
         top_p = y_rail - 0.125 - DIFF_SPACE
@@ -749,9 +763,9 @@ class Slice:
         self.implant("psdm", y, top_p)
         well_bottoms.append(y - WELL_P)
         y_jump = y - WELL_P - 0.3
-        for net, xs in (("la", [-a_outer["la"], -a_inner["la"], b_outer["la"]]),
+        for net, xs in (("q", [-a_inner["q"], b_outer["q"]]),
+                        ("la", [-a_outer["la"], -a_inner["la"], b_outer["la"]]),
                         ("lb", [-a_outer["lb"], b_inner["lb"], b_outer["lb"]]),
-                        ("q", [-a_inner["q"], b_outer["q"]]),
                         ("qb", [-a_outer["qb"], b_inner["qb"]]),
                         ("sae", [-a_outer["sae"], b_outer["sae"]])):
             self.jumper(y_jump, net, xs)
@@ -781,7 +795,8 @@ class Slice:
         for left, right in rows:
             height = max(s.height for s in (left, right) if s)
             bottom = y - height
-            left.draw(self.c, self.tracks, -1, bottom)
+            if left:
+                left.draw(self.c, self.tracks, -1, bottom)
             if right:
                 right.draw(self.c, self.tracks, 1, bottom)
             y = bottom - DIFF_SPACE
