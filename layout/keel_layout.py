@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import sys
 
 import klayout.db as db
 
@@ -31,12 +30,10 @@ LAYERS = {
     "met2":   (69, 20),
 }
 LABELS = {
-    "li":   (67, 5),
     "met1": (68, 5),
     "met2": (69, 5),
 }
 PINS = {
-    "li":   (67, 16),
     "met1": (68, 16),
     "met2": (69, 16),
 }
@@ -51,7 +48,6 @@ GATE_CONTACT = 0.055   # diffusion contact to gate
 DIFF_END     = 0.06    # diffusion beyond its last contact
 POLY_END     = 0.13    # poly beyond diffusion
 PAD_TO_DIFF  = 0.235   # poly contact to p-diffusion (0.19 to n-diffusion)
-LI_EXT       = 0.08    # li beyond a licon on two opposite sides
 DIFF_SPACE   = 0.27
 IMPLANT      = 0.125   # nsdm and psdm beyond diffusion
 WELL_P       = 0.18    # nwell beyond p-diffusion and n-tap
@@ -96,6 +92,25 @@ def read_sizes(block):
     return sizes
 
 
+def read_ports(block):
+    """Port names of a subcircuit, continuation lines included."""
+    path = os.path.join(ROOT, "spice", block + ".spice")
+    ports = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if ports is not None:
+                if words and words[0] == "+":
+                    ports += [w.lower() for w in words[1:]]
+                    continue
+                return ports
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == block:
+                ports = [w.lower() for w in words[2:]]
+    if ports is None:
+        raise SystemExit(f"keel_layout: no subcircuit {block} in {path}")
+    return ports
+
+
 class Sizes:
     """Devices of one block, each looked up by its schematic name."""
 
@@ -138,6 +153,7 @@ class Canvas:
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.label_index = {name: layout.layer(*spec) for name, spec in LABELS.items()}
         self.pin_index = {name: layout.layer(*spec) for name, spec in PINS.items()}
+        self.labels = []
 
     def box(self, layer, x1, y1, x2, y2):
         if x2 < x1:
@@ -153,6 +169,7 @@ class Canvas:
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
+        self.labels.append(text)
         self.cell.shapes(self.label_index[layer]).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
         self.cell.shapes(self.pin_index[layer]).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
 
@@ -182,26 +199,25 @@ class Canvas:
         self.met1_pad(x, y, tall)
         self.via(x, y)
 
-    def poly_contact(self, x, y, poly_wide=True):
+    def poly_contact(self, x, y):
         """Poly pad, licon, npc and a vertical li pad at one point."""
         self.licon(x, y)
-        if poly_wide:
-            self.box("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
-        else:
-            self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+        self.box("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
         self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.box("li", x - 0.085, y - 0.175, x + 0.085, y + 0.175)
 
-    def tap(self, x, y, kind, width=0.41):
+    def tap(self, x, y, kind):
         """Contacted tap with its implant; kind 'n' sits in an nwell."""
-        self.box("tap", x - width / 2, y - 0.125, x + width / 2, y + 0.125)
-        self.box("nsdm" if kind == "n" else "psdm", x - width / 2 - IMPLANT, y - 0.25,
-                 x + width / 2 + IMPLANT, y + 0.25)
-        count = max(1, int((width - 0.24 + 0.17) / 0.34))
-        span = (count - 1) * 0.34
-        for i in range(count):
-            self.licon(x - span / 2 + i * 0.34, y)
-        self.box("li", x - span / 2 - 0.165, y - 0.085, x + span / 2 + 0.165, y + 0.085)
+        self.box("tap", x - 0.205, y - 0.125, x + 0.205, y + 0.125)
+        self.box("nsdm" if kind == "n" else "psdm", x - 0.33, y - 0.25, x + 0.33, y + 0.25)
+        self.licon(x, y)
+        self.box("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+
+    def check_ports(self, block):
+        ports = read_ports(block)
+        if sorted(self.labels) != sorted(ports):
+            raise SystemExit(f"keel_layout: {block} labels {' '.join(sorted(self.labels))} "
+                             f"differ from its ports {' '.join(sorted(ports))}")
 
 
 # ----------------------------------------------------------------------------
@@ -216,7 +232,6 @@ class Canvas:
 class Bitcell:
     def __init__(self, layout):
         sizes = Sizes("keel_bitcell")
-        self.sizes = sizes
         w_pd, l_pd = sizes.expect("xpd_q", "nfet", ["q", "qb", "vss", "vss"])
         w_pd_b, l_pd_b = sizes.expect("xpd_qb", "nfet", ["qb", "q", "vss", "vss"])
         w_pu, l_pu = sizes.expect("xpu_q", "pfet", ["q", "qb", "vdda", "vdda"])
@@ -462,6 +477,7 @@ class Column:
         c.label("met2", "vss", 0, self.bottom + 0.2)
         c.label("met2", "vdda", bitcell.x_vdda, h)
         self.height = self.top - self.bottom
+        c.check_ports("keel_column")
 
 
 def contact_rows(width):
@@ -556,17 +572,15 @@ class Stick:
             if net == "dummy":
                 self.dummy(c, x, i, node_y, length, near, far, strip)
                 continue
+            track = self.outer[net]
             if net == "rail":
                 net = "vdd" if self.kind == "p" else "vss"
             y_gate = node_y[i] + CONTACT / 2 + GATE_CONTACT + length / 2
             reach = near - POLY_END
-            combed = i in comb
-            if combed:
-                reach = near - POLY_END
+            if i in comb:
                 c.box("poly", x(far + POLY_END + 0.17), y_gate - length / 2, x(reach), y_gate + length / 2)
                 if i != comb[len(comb) // 2]:
                     continue
-            track = self.outer["rail" if net in ("vdd", "vss") else net]
             c.box("poly", x(track), y_gate - length / 2, x(reach), y_gate + length / 2)
             c.box("poly", x(track) - 0.165, y_gate - 0.135, x(track) + 0.165, y_gate + 0.135)
             c.licon(x(track), y_gate)
@@ -613,6 +627,7 @@ class Slice:
         self.c = c
         tracks = Tracks()
         self.tracks = tracks
+        self.rails = []
 
         pre = Sizes("keel_precharge")
         write = Sizes("keel_writedriver")
@@ -706,7 +721,7 @@ class Slice:
             raise SystemExit("keel_layout: a NAND stack is drawn on one diffusion, its devices must be equally wide")
 
         def pair(kind, width, nodes, gates, comb=None, a_only=False):
-            """A sticks in a and b form; b swaps the a and b nets."""
+            """A stick in its a and b forms; b swaps the a and b nets."""
             swap = {"la": "lb", "lb": "la", "xa": "xb", "q": "qb", "qb": "q", "dl": "dlb"}
             a = Stick(kind, width, nodes, gates, a_outer, a_inner, comb)
             if a_only:
@@ -788,6 +803,7 @@ class Slice:
         tracks.draw(c)
         self.height = -self.bottom
         self.label_ports(write_outer, write_inner, write_inner_right, a_outer, a_inner)
+        c.check_ports("keel_rwslice")
 
     def stack(self, rows, top):
         """Stick rows from top down, each row a stick on the left and its mirror on the right."""
@@ -818,7 +834,7 @@ class Slice:
         for x in xs:
             c.via(x, y)
             self.tracks.touch(net, x, y)
-        self.rails = getattr(self, "rails", []) + [(net, y)]
+        self.rails.append((net, y))
 
     def jumper(self, y, net, xs):
         self.c.box("met1", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
