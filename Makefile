@@ -40,7 +40,7 @@ LOGIC_YOSYS = \
 # Everything from source
 # ----------------------------------------------------------------------------
 
-all: deps logic benches
+all: deps logic benches layout
 
 deps: build/deps.stamp
 
@@ -76,8 +76,9 @@ LAYOUT_DIR := build/layout
 layout: $(LAYOUT_DIR)/keel_column.gds $(LAYOUT_DIR)/keel_rwslice.gds
 
 $(LAYOUT_DIR)/keel_column.gds $(LAYOUT_DIR)/keel_rwslice.gds &: layout/keel_layout.py \
-		spice/keel_bitcell.spice spice/keel_precharge.spice spice/keel_muxleg.spice \
-		spice/keel_writedriver.spice spice/keel_sense.spice
+		spice/keel_column.spice spice/keel_bitcell.spice spice/keel_precharge.spice \
+		spice/keel_muxleg.spice spice/keel_rwslice.spice spice/keel_writedriver.spice \
+		spice/keel_sense.spice
 	$(PYTHON_EXE) layout/keel_layout.py --out $(LAYOUT_DIR)
 
 # The picture is committed, this target redraws it from the column's GDS.
