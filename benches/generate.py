@@ -11,6 +11,9 @@ sys.path.insert(0, str(ROOT))
 from keel import access, macro, signature  # noqa: E402
 
 EDGE_NS = 0.1
+# The column is drawn, so the decks name its cells' nodes as the extraction
+# does; --schematic writes decks for a run of the schematic instead.
+DRAWN = "--schematic" not in sys.argv
 DIES = 4
 WAKE_SAMPLE = "40n"
 MACRO_PORTS = ("clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 "
@@ -77,9 +80,9 @@ def dies():
         lines.append(f".meas tran vdda_{number} find v(xdie{number}.vdda) at={WAKE_SAMPLE}")
         for row in range(signature.ROWS):
             for column in range(signature.COLUMNS):
-                node = f"xdie{number}.xcol{column}.xbit{row}"
-                lines.append(f".meas tran q_{number}_{row}_{column} find v({node}.q) at={WAKE_SAMPLE}")
-                lines.append(f".meas tran qb_{number}_{row}_{column} find v({node}.qb) at={WAKE_SAMPLE}")
+                for side in ("q", "qb"):
+                    node = signature.cell_node(f"xdie{number}.xcol{column}", row, side, DRAWN)
+                    lines.append(f".meas tran {side}_{number}_{row}_{column} find v({node}) at={WAKE_SAMPLE}")
     return lines
 
 
@@ -107,7 +110,7 @@ def macro_deck():
     lines += whole_macro("* macro supply, measured, and a separate one for the bench drivers")
     lines += ["* clock, 100 MHz with 100 ps edges", *clock(), "",
               "* inputs", *inputs(macro.levels()), "",
-              f".tran 0.25n {stop:g}n", "", *macro.measures(), "", ".end"]
+              f".tran 0.25n {stop:g}n", "", *macro.measures(DRAWN), "", ".end"]
     return lines
 
 
@@ -133,8 +136,8 @@ def cell_conditions(array):
     lines = []
     for row, values in enumerate(read_cells()):
         for column, high in enumerate(values):
-            node = f"{array}.xcol{column}.xbit{row}"
-            lines.append(f".ic v({node}.q)={'{vdd}' if high else 0} v({node}.qb)={0 if high else '{vdd}'}")
+            q, qb = (signature.cell_node(f"{array}.xcol{column}", row, side, DRAWN) for side in ("q", "qb"))
+            lines.append(f".ic v({q})={'{vdd}' if high else 0} v({qb})={0 if high else '{vdd}'}")
     return lines
 
 
@@ -260,7 +263,7 @@ def standby_deck():
               "* clamp discharge, VDDA and the high node of a cell below 50 mV",
               ".meas tran clamp_on when v(xmacro.clamp)='vdd/2' rise=1",
               ".meas tran vdda_low when v(xmacro.vdda)=0.05 fall=1",
-              ".meas tran node_low when v(xmacro.xarray.xcol1.xbit0.q)=0.05 fall=1",
+              f".meas tran node_low when v({signature.cell_node('xmacro.xarray.xcol1', 0, 'q', DRAWN)})=0.05 fall=1",
               ".meas tran discharge_ns param='(max(vdda_low, node_low) - clamp_on)*1e9'", "",
               "* power-down current with the clock stopped",
               f".meas tran supply_a avg i(vsupply) from={STANDBY_WINDOW[0]}n to={STANDBY_WINDOW[1]}n",
@@ -284,8 +287,11 @@ FILES = {"benches/dies.spice": dies, "benches/macro.sp": macro_deck, "benches/re
 
 
 def main():
+    # Schematic decks go under build/ so that the committed ones stay those of the drawn column
+    root = ROOT / "build" / "schematic_decks" if not DRAWN else ROOT
     for name, make in FILES.items():
-        (ROOT / name).write_text("\n".join(make()) + "\n")
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text("\n".join(make()) + "\n")
 
 
 if __name__ == "__main__":

@@ -113,15 +113,16 @@ def read_sample_time(access):
     return edge(access.edge + 1) - SAMPLE_BEFORE_EDGE_NS
 
 
-def measures():
+def measures(drawn=True):
     lines = []
     for name, time in snapshots().items():
         lines.append(f".meas tran vdda_{name} find v(xmacro.vdda) at={time}n")
         for row in range(signature.ROWS):
             for column in range(signature.COLUMNS):
-                node = f"xmacro.xarray.xcol{column}.xbit{row}"
-                lines.append(f".meas tran q_{name}_{row}_{column} find v({node}.q) at={time}n")
-                lines.append(f".meas tran qb_{name}_{row}_{column} find v({node}.qb) at={time}n")
+                column_path = f"xmacro.xarray.xcol{column}"
+                for side in ("q", "qb"):
+                    node = signature.cell_node(column_path, row, side, drawn)
+                    lines.append(f".meas tran {side}_{name}_{row}_{column} find v({node}) at={time}n")
     for number, access in enumerate(accesses()):
         for bit in range(4):
             if access.write:

@@ -30,6 +30,15 @@ def cell_of(word, bit):
     return word >> 2, WORD_BITS * bit + (word & 3)
 
 
+def cell_node(column, row, side, drawn=True):
+    """Name of node q or qb of a cell in row `row` of the column instance `column`.
+
+    An extracted column is flat, so the cell's nets are xbit<row>_q there and
+    xbit<row>.q in the schematic.
+    """
+    return f"{column}.xbit{row}{'_' if drawn else '.'}{side}"
+
+
 def from_cells(cells):
     """A signature as 256 bits, words 0 to 63 in order and bit 0 first, from a 16 x 16 array of cell bits."""
     cells = np.asarray(cells)
