@@ -125,11 +125,17 @@ xcol_en_pd   col_en       window_n    vss          vss sky130_fd_pr__nfet_01v8 w
 * Sense and write enables
 * ----------------------------------------------------------------------------
 
+* Sense enable starts one fast inverter after read_end_n rather than at the
+* long-channel read_end, which gives the drawn slice's slower regeneration a
+* longer pulse and leaves the write taps untouched.
+xsae_tap_pu sae_tap      read_end_n  vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsae_tap_pd sae_tap      read_end_n  vss        vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * sense enable on reads only, 10 fF of sense amplifiers and wire
-xsae_n_pa sae_n      read_end    vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsae_n_pa sae_n      sae_tap     vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsae_n_pb sae_n      read        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsae_n_pc sae_n      sense_end_n vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsae_n_na sae_n      read_end    sae_n_mid1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xsae_n_na sae_n      sae_tap     sae_n_mid1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xsae_n_nb sae_n_mid1 read        sae_n_mid2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xsae_n_nc sae_n_mid2 sense_end_n vss        vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xsae_pu   sae        sae_n       vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
