@@ -1,22 +1,15 @@
-KEEL sense margin: read swing and sense amplifier offset of group 0
+KEEL sense margin: reads of group 0
 
 * ============================================================================
-* sense.sp   Read swing against sense offset, group 0
+* sense.sp   Read swing at sense enable, group 0
 * ============================================================================
 
 .include ../spice/keel_column.spice
 .include ../spice/keel_rwslice.spice
 
 * ----------------------------------------------------------------------------
-* Parameters and supply
+* Supply
 * ----------------------------------------------------------------------------
-
-* trim = 0 runs the reads, trim = 1 drives dl0 and dlb0 from the bench
-.param trim       = 0
-.param trim_diff  = 0
-.param trim_drop  = 0.1
-.param read_high  = {vdd * (1 - trim)}
-.param trim_high  = {vdd * trim}
 
 vsupply vdd 0 {vdd}
 
@@ -24,21 +17,20 @@ vsupply vdd 0 {vdd}
 * Clock and registers
 * ----------------------------------------------------------------------------
 
-* Clock rises at 2 and 12 ns and stays low in trim mode, where the registers
-* are held in reset.
-vclk     clk_src    0 pulse(0 {read_high} 1.95n 0.1n 0.1n 4.9n 10n)
-vrst_n   rst_n_src  0 pwl(0 0  0.45n 0  0.55n {read_high})
-vready   ready_src  0 dc {read_high}
+* clock rises at 2 and 12 ns
+vclk     clk_src    0 pulse(0 {vdd} 1.95n 0.1n 0.1n 4.9n 10n)
+vrst_n   rst_n_src  0 pwl(0 0  0.45n 0  0.55n {vdd})
+vready   ready_src  0 dc {vdd}
 
 * word 33 (row 8, column 1) at 2 ns, word 26 (row 6, column 2) at 12 ns
-vrd      rd_src     0 dc {read_high}
+vrd      rd_src     0 dc {vdd}
 vwr      wr_src     0 dc 0
 vrow0    row0_src   0 dc 0
-vrow1    row1_src   0 pwl(0 0  6.95n 0  7.05n {read_high})
-vrow2    row2_src   0 pwl(0 0  6.95n 0  7.05n {read_high})
-vrow3    row3_src   0 pwl(0 {read_high}  6.95n {read_high}  7.05n 0)
-vcol0    col0_src   0 pwl(0 {read_high}  6.95n {read_high}  7.05n 0)
-vcol1    col1_src   0 pwl(0 0  6.95n 0  7.05n {read_high})
+vrow1    row1_src   0 pwl(0 0  6.95n 0  7.05n {vdd})
+vrow2    row2_src   0 pwl(0 0  6.95n 0  7.05n {vdd})
+vrow3    row3_src   0 pwl(0 {vdd}  6.95n {vdd}  7.05n 0)
+vcol0    col0_src   0 pwl(0 {vdd}  6.95n {vdd}  7.05n 0)
+vcol1    col1_src   0 pwl(0 0  6.95n 0  7.05n {vdd})
 
 xbuf_clk   clk_src   0 0 vdd vdd clk     sky130_fd_sc_hd__buf_2
 xbuf_rst_n rst_n_src 0 0 vdd vdd rst_n   sky130_fd_sc_hd__buf_2
@@ -118,12 +110,16 @@ cdout2 dout2 0 10f
 cdout3 dout3 0 10f
 
 * ----------------------------------------------------------------------------
-* Trim path
+* Trim path, held in read mode
 * ----------------------------------------------------------------------------
 
+* benches/sense_trim.sp drives the same devices in trim mode. They stay here
+* so that sense enable reaches slice 0 through the same gate, and so that the
+* instances keep their order and with it their mismatch draws.
+
 * mode levels
-vread_on  read_on_src 0 dc {read_high}
-vtrim_on  trim_on_src 0 dc {trim_high}
+vread_on  read_on_src 0 dc {vdd}
+vtrim_on  trim_on_src 0 dc 0
 xbuf_read read_on_src 0 0 vdd vdd read_on sky130_fd_sc_hd__buf_2
 xbuf_trim trim_on_src 0 0 vdd vdd trim_on sky130_fd_sc_hd__buf_2
 
@@ -133,14 +129,15 @@ xsae_read_p  sae       trim_on sae0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.
 xsae_trim_n  sae_bench trim_on sae0 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsae_trim_p  sae_bench read_on sae0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-vsae_bench   sae_src 0 pwl(0 0  0.45n 0  0.55n {trim_high})
+* held low, with the breakpoints of the trim pulse
+vsae_bench   sae_src 0 pwl(0 0  0.45n 0  0.55n 0)
 xbuf_sae     sae_src 0 0 vdd vdd sae_bench sky130_fd_sc_hd__buf_2
 
 * input levels
-* The sources sit at vdd in read mode, so the off pass devices leak nothing
-* into the data lines.
-vtrim_dl     trim_dl  0 {vdd - trim * (trim_drop - trim_diff / 2)}
-vtrim_dlb    trim_dlb 0 {vdd - trim * (trim_drop + trim_diff / 2)}
+* The sources sit at vdd, so the off pass devices leak nothing into the data
+* lines.
+vtrim_dl     trim_dl  0 dc {vdd}
+vtrim_dlb    trim_dlb 0 dc {vdd}
 xpass_dl     trim_dl  read_on dl0  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpass_dlb    trim_dlb read_on dlb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -148,7 +145,7 @@ xpass_dlb    trim_dlb read_on dlb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 * Initial state
 * ----------------------------------------------------------------------------
 
-* dout starts low, so the read of the 1 and every trim step start alike
+* dout starts low before the read of the 1
 .ic v(xslice0.xsense.q)=0  v(xslice0.xsense.qb)={vdd}
 .ic v(xslice1.xsense.q)=0  v(xslice1.xsense.qb)={vdd}
 .ic v(xslice2.xsense.q)=0  v(xslice2.xsense.qb)={vdd}
@@ -446,12 +443,6 @@ let half           = vdd_run / 2
 let swing1_mv      = 0
 let swing0_mv      = 0
 let sense_delay_ns = 0
-let offset_mv      = 0
-let margin_mv      = 0
-let low            = -0.06
-let high           =  0.06
-let middle         = 0
-let step           = 0
 
 * ----------------------------------------------------------------------------
 * Reads
@@ -493,52 +484,8 @@ let swing1_mv      = (dl_1 - dlb_1) * 1000
 let swing0_mv      = (dl_0 - dlb_0) * 1000
 let sense_delay_ns = (t_dout1 - t_sae1) * 1e9
 
-* ----------------------------------------------------------------------------
-* Trim search
-* ----------------------------------------------------------------------------
-
-* dout high at the end means the trip point lies below middle. A latch still
-* undecided at the end sits within the search resolution of the trip point,
-* so either branch is correct.
-alterparam trim = 1
-while step lt 12
-  let middle = (low + high) / 2
-  alterparam trim_diff = $&middle
-  reset
-  tran 100p 2.5n
-  let sae_peak = vecmax(v(sae0))
-  let level    = v(dout0)[length(v(dout0)) - 1]
-  if sae_peak lt 0.9 * vdd_run
-    echo "error: bench sense enable did not reach the amplifier"
-    quit 2
-  end
-  if level gt half
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
-
-let offset_mv = (low + high) / 2 * 1000
-if abs(offset_mv) gt 59
-  echo "error: trip point outside the search window"
-  quit 2
-end
-
-* ----------------------------------------------------------------------------
-* Figures
-* ----------------------------------------------------------------------------
-
-let margin_mv = swing1_mv - offset_mv
-if offset_mv - swing0_mv lt margin_mv
-  let margin_mv = offset_mv - swing0_mv
-end
-
 echo "swing1_mv = $&swing1_mv"
 echo "swing0_mv = $&swing0_mv"
-echo "offset_mv = $&offset_mv"
-echo "margin_mv = $&margin_mv"
 echo "sense_delay_ns = $&sense_delay_ns"
 .endc
 

@@ -122,6 +122,11 @@ the schematic (no layout is drawn yet) and names the run that made it.
      - 978 mV worst
      - 0 mV
      - signoff sim, bench sense
+   * - Read swing at sense enable, smaller of the two reads
+     - ss_105C_1v62, 20 samples
+     - 976 mV smallest
+     - 60 mV
+     - signoff sim, bench sense
    * - Wake request to ready
      - all five corners, two samples
      - 48.26 to 48.64 ns
@@ -162,6 +167,11 @@ the schematic (no layout is drawn yet) and names the run that made it.
      - 5.0 mV
      - 10 mV (design intent)
      - signoff sim, benches/blocks/sense_offset.sp
+   * - Sense amplifier offset sigma, slice 0 on its data lines
+     - ss_105C_1v62, 20 samples
+     - 5.31 mV
+     - 10 mV
+     - signoff sim, bench sense
 
 The figures of the CI run, which repeats every row at its corners, are in
 build/signoff/keel/spec/table.md after ``make test``.

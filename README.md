@@ -61,7 +61,9 @@ Every figure below comes from the schematic, since no block is drawn yet, and na
 | hamming_distance | 0.45 to 0.55 | 0.493 and 0.492 | bench signature, two samples |
 | flip_fraction | at most 0.10 | 0.006 to 0.070 over the four conditions | bench flips, two samples at each condition |
 | supply_current | at most 120 uA | 166.7 uA, not met | bench macro, tt_025C_1v80, two samples |
-| sense_margin | at least 0 mV | 978 mV worst of 20 samples (offset sigma 5.3 mV) | bench sense, ss_105C_1v62, 20 samples |
+| sense_margin | at least 0 mV | 978 mV worst of 20 samples | bench sense, ss_105C_1v62, 20 samples |
+| sense_swing | at least 60 mV | 976 mV smallest of 20 samples | bench sense, ss_105C_1v62, 20 samples |
+| sense_offset_sigma | at most 10 mV | 5.31 mV over 20 samples | bench sense, ss_105C_1v62, 20 samples |
 | function_typical | 0 errors | 0 in both samples | bench macro, tt_025C_1v80 |
 | function_corners | 0 errors | 0 in both samples at all five corners | bench macro at each corner |
 | powerdown_current (stretch) | at most 1 uA | 0.51 uA at 85 C | bench standby, tt_025C_1v80 |
@@ -92,7 +94,7 @@ Python packages are pinned in requirements.txt (numpy, scipy, pytest), and `make
 
 ## 5. CPU time
 
-Each bench run is one ngspice process on one thread. The table gives the CPU minutes of one run, read from the ngspice logs of the runs above, which shared the machine with up to eight other simulations, and the targets of the plan. The macro bench is over its target, because its pattern (64 signature reads, 16 writes and 16 reads, two wakes) is already the shortest that the function rows allow, and its time step is held at 0.25 ns so that no access pulse is stepped over. The sense bench is over its target because every one of its 13 operating points holds 520 initial conditions.
+Each bench run is one ngspice process on one thread. The table gives the CPU minutes of one run, read from the ngspice logs of the runs above, which shared the machine with up to eight other simulations, and the targets of the plan. The macro bench is over its target, because its pattern (64 signature reads, 16 writes and 16 reads, two wakes) is already the shortest that the function rows allow, and its time step is held at 0.25 ns so that no access pulse is stepped over. The sense bench is two ngspice runs a sample. It solves the operating point of the whole read path once, for its two reads, which takes about 20 s of its run. Its trim search runs on slice 0 and its data lines alone (benches/sense_trim.sp), whose transistors are given the threshold shifts that the read netlist drew, and benches/sense.py compares the shifts of both netlists before it uses the offset.
 
 | Bench | Runs in CI | CPU minutes per run | Target |
 |-------|------------|---------------------|--------|
@@ -100,7 +102,7 @@ Each bench run is one ngspice process on one thread. The table gives the CPU min
 | macro | 2 samples at 5 corners | 10 (ss) to 20 (ff) | 8 |
 | signature | 2 samples | 1.6 | 2 |
 | flips | 2 samples at 4 conditions | 2.5 to 3 (two wakes) | 5 |
-| sense | 20 samples | 3.7 | 0.5 |
+| sense | 20 samples | 0.86 | 0.5 |
 | standby | 1 | 1.0 | 1 |
 | logic | 1 | below 0.1 | 10 |
 
