@@ -28,7 +28,8 @@ TWINS = {"xslice0": "xslice0", "xbuf_read": "xbuf_read", "xbuf_trim": "xbuf_trim
          "xsae_read_n": "xsae_read_n", "xsae_read_p": "xsae_read_p",
          "xsae_trim_n": "xsae_trim_n", "xsae_trim_p": "xsae_trim_p",
          "xbuf_sae": "xbuf_sae", "xpass_dl": "xpass_dl", "xpass_dlb": "xpass_dlb",
-         "xleg0": "xcol0.xleg", "xleg1": "xcol1.xleg", "xleg2": "xcol2.xleg", "xleg3": "xcol3.xleg"}
+         "xcol0": "xcol0", "xcol1": "xcol1", "xcol2": "xcol2", "xcol3": "xcol3"}
+DRAWN = ("xcol", "xslice")
 
 
 def body(deck):
@@ -63,6 +64,14 @@ def pairs(cells):
     return found
 
 
+def flat_nodes(lines, cells):
+    """Inner nodes of a drawn column or slice in the extraction's names, xcol0.xbit3_q for xcol0.xbit3.q."""
+    if "keel_bitcell" in cells:
+        return lines
+    pattern = re.compile(r"(?i)(?<![\w.])((?:%s)\d+\.)((?:x\w*\.)+)" % "|".join(DRAWN))
+    return [pattern.sub(lambda match: match[1] + match[2].replace(".", "_"), line) for line in lines]
+
+
 def levels(cells):
     """The level files whose subcircuit the netlist does not hold, as for a drawn slice or column."""
     return [path for path in LEVELS if path.stem not in cells]
@@ -70,11 +79,11 @@ def levels(cells):
 
 def simulate(folder, name, head, netlist, deck, commands):
     """Run a deck with commands put first in its control block. Returns the log's text."""
-    lines = body(deck)
+    own = levels(sense.subcircuits(netlist.read_text()))
+    lines = flat_nodes(body(deck), sense.subcircuits(netlist.read_text()))
     start = lines.index(".control") + 1
     lines[start:start] = commands
     path = folder / f"{name}.sp"
-    own = levels(sense.subcircuits(netlist.read_text()))
     path.write_text("\n".join([f"* sense {name}", head, f'.include "{netlist}"',
                                *[f'.include "{level}"' for level in own], *lines, ".end", ""]))
     log = folder / f"{name}.log"

@@ -67,10 +67,13 @@ xbuf_din   0   0 0 vdd vdd din     sky130_fd_sc_hd__buf_2
 * Timing, decode and header
 * ----------------------------------------------------------------------------
 
-xtiming clk rd wr ready pre_n wl_en col_en sae wen vdd 0 keel_timing
+xtiming clk rd wr ready pre_n col_en sae wen vdd 0 keel_timing
 
-xpredecoder row0 row1 row2 row3 col0 col1 wl_en col_en clear
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xpredecoder row0 row1 row2 row3 col0 col1 col_en clear
++ wl0_0 wl0_1 wl0_2 wl0_3 wl1_0 wl1_1 wl1_2 wl1_3 wl2_0 wl2_1 wl2_2 wl2_3 wl3_0 wl3_1 wl3_2 wl3_3
++ wl4_0 wl4_1 wl4_2 wl4_3 wl5_0 wl5_1 wl5_2 wl5_3 wl6_0 wl6_1 wl6_2 wl6_3 wl7_0 wl7_1 wl7_2 wl7_3
++ wl8_0 wl8_1 wl8_2 wl8_3 wl9_0 wl9_1 wl9_2 wl9_3 wl10_0 wl10_1 wl10_2 wl10_3 wl11_0 wl11_1 wl11_2 wl11_3
++ wl12_0 wl12_1 wl12_2 wl12_3 wl13_0 wl13_1 wl13_2 wl13_3 wl14_0 wl14_1 wl14_2 wl14_3 wl15_0 wl15_1 wl15_2 wl15_3
 + sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd 0 keel_predecoder
 
 xheader soft_en main_en clamp vdd vdda 0
@@ -81,22 +84,22 @@ xheader soft_en main_en clamp vdd vdda 0
 * Columns and slices
 * ----------------------------------------------------------------------------
 
-xcol0  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel0 sel_n0 bl0  blb0  dl0 dlb0 vdda vdd 0 keel_column
-xcol1  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel1 sel_n1 bl1  blb1  dl0 dlb0 vdda vdd 0 keel_column
-xcol2  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel2 sel_n2 bl2  blb2  dl0 dlb0 vdda vdd 0 keel_column
-xcol3  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel3 sel_n3 bl3  blb3  dl0 dlb0 vdda vdd 0 keel_column
-xcol4  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel0 sel_n0 bl4  blb4  dl1 dlb1 vdda vdd 0 keel_column
-xcol5  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel1 sel_n1 bl5  blb5  dl1 dlb1 vdda vdd 0 keel_column
-xcol6  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel2 sel_n2 bl6  blb6  dl1 dlb1 vdda vdd 0 keel_column
-xcol7  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel3 sel_n3 bl7  blb7  dl1 dlb1 vdda vdd 0 keel_column
-xcol8  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel0 sel_n0 bl8  blb8  dl2 dlb2 vdda vdd 0 keel_column
-xcol9  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel1 sel_n1 bl9  blb9  dl2 dlb2 vdda vdd 0 keel_column
-xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel2 sel_n2 bl10 blb10 dl2 dlb2 vdda vdd 0 keel_column
-xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel3 sel_n3 bl11 blb11 dl2 dlb2 vdda vdd 0 keel_column
-xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel0 sel_n0 bl12 blb12 dl3 dlb3 vdda vdd 0 keel_column
-xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel1 sel_n1 bl13 blb13 dl3 dlb3 vdda vdd 0 keel_column
-xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel2 sel_n2 bl14 blb14 dl3 dlb3 vdda vdd 0 keel_column
-xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sel3 sel_n3 bl15 blb15 dl3 dlb3 vdda vdd 0 keel_column
+xcol0  wl0_0 wl1_0 wl2_0 wl3_0 wl4_0 wl5_0 wl6_0 wl7_0 wl8_0 wl9_0 wl10_0 wl11_0 wl12_0 wl13_0 wl14_0 wl15_0 pre_n sel0 sel_n0 bl0  blb0  dl0 dlb0 vdda vdd 0 keel_column
+xcol1  wl0_1 wl1_1 wl2_1 wl3_1 wl4_1 wl5_1 wl6_1 wl7_1 wl8_1 wl9_1 wl10_1 wl11_1 wl12_1 wl13_1 wl14_1 wl15_1 pre_n sel1 sel_n1 bl1  blb1  dl0 dlb0 vdda vdd 0 keel_column
+xcol2  wl0_2 wl1_2 wl2_2 wl3_2 wl4_2 wl5_2 wl6_2 wl7_2 wl8_2 wl9_2 wl10_2 wl11_2 wl12_2 wl13_2 wl14_2 wl15_2 pre_n sel2 sel_n2 bl2  blb2  dl0 dlb0 vdda vdd 0 keel_column
+xcol3  wl0_3 wl1_3 wl2_3 wl3_3 wl4_3 wl5_3 wl6_3 wl7_3 wl8_3 wl9_3 wl10_3 wl11_3 wl12_3 wl13_3 wl14_3 wl15_3 pre_n sel3 sel_n3 bl3  blb3  dl0 dlb0 vdda vdd 0 keel_column
+xcol4  wl0_0 wl1_0 wl2_0 wl3_0 wl4_0 wl5_0 wl6_0 wl7_0 wl8_0 wl9_0 wl10_0 wl11_0 wl12_0 wl13_0 wl14_0 wl15_0 pre_n sel0 sel_n0 bl4  blb4  dl1 dlb1 vdda vdd 0 keel_column
+xcol5  wl0_1 wl1_1 wl2_1 wl3_1 wl4_1 wl5_1 wl6_1 wl7_1 wl8_1 wl9_1 wl10_1 wl11_1 wl12_1 wl13_1 wl14_1 wl15_1 pre_n sel1 sel_n1 bl5  blb5  dl1 dlb1 vdda vdd 0 keel_column
+xcol6  wl0_2 wl1_2 wl2_2 wl3_2 wl4_2 wl5_2 wl6_2 wl7_2 wl8_2 wl9_2 wl10_2 wl11_2 wl12_2 wl13_2 wl14_2 wl15_2 pre_n sel2 sel_n2 bl6  blb6  dl1 dlb1 vdda vdd 0 keel_column
+xcol7  wl0_3 wl1_3 wl2_3 wl3_3 wl4_3 wl5_3 wl6_3 wl7_3 wl8_3 wl9_3 wl10_3 wl11_3 wl12_3 wl13_3 wl14_3 wl15_3 pre_n sel3 sel_n3 bl7  blb7  dl1 dlb1 vdda vdd 0 keel_column
+xcol8  wl0_0 wl1_0 wl2_0 wl3_0 wl4_0 wl5_0 wl6_0 wl7_0 wl8_0 wl9_0 wl10_0 wl11_0 wl12_0 wl13_0 wl14_0 wl15_0 pre_n sel0 sel_n0 bl8  blb8  dl2 dlb2 vdda vdd 0 keel_column
+xcol9  wl0_1 wl1_1 wl2_1 wl3_1 wl4_1 wl5_1 wl6_1 wl7_1 wl8_1 wl9_1 wl10_1 wl11_1 wl12_1 wl13_1 wl14_1 wl15_1 pre_n sel1 sel_n1 bl9  blb9  dl2 dlb2 vdda vdd 0 keel_column
+xcol10 wl0_2 wl1_2 wl2_2 wl3_2 wl4_2 wl5_2 wl6_2 wl7_2 wl8_2 wl9_2 wl10_2 wl11_2 wl12_2 wl13_2 wl14_2 wl15_2 pre_n sel2 sel_n2 bl10 blb10 dl2 dlb2 vdda vdd 0 keel_column
+xcol11 wl0_3 wl1_3 wl2_3 wl3_3 wl4_3 wl5_3 wl6_3 wl7_3 wl8_3 wl9_3 wl10_3 wl11_3 wl12_3 wl13_3 wl14_3 wl15_3 pre_n sel3 sel_n3 bl11 blb11 dl2 dlb2 vdda vdd 0 keel_column
+xcol12 wl0_0 wl1_0 wl2_0 wl3_0 wl4_0 wl5_0 wl6_0 wl7_0 wl8_0 wl9_0 wl10_0 wl11_0 wl12_0 wl13_0 wl14_0 wl15_0 pre_n sel0 sel_n0 bl12 blb12 dl3 dlb3 vdda vdd 0 keel_column
+xcol13 wl0_1 wl1_1 wl2_1 wl3_1 wl4_1 wl5_1 wl6_1 wl7_1 wl8_1 wl9_1 wl10_1 wl11_1 wl12_1 wl13_1 wl14_1 wl15_1 pre_n sel1 sel_n1 bl13 blb13 dl3 dlb3 vdda vdd 0 keel_column
+xcol14 wl0_2 wl1_2 wl2_2 wl3_2 wl4_2 wl5_2 wl6_2 wl7_2 wl8_2 wl9_2 wl10_2 wl11_2 wl12_2 wl13_2 wl14_2 wl15_2 pre_n sel2 sel_n2 bl14 blb14 dl3 dlb3 vdda vdd 0 keel_column
+xcol15 wl0_3 wl1_3 wl2_3 wl3_3 wl4_3 wl5_3 wl6_3 wl7_3 wl8_3 wl9_3 wl10_3 wl11_3 wl12_3 wl13_3 wl14_3 wl15_3 pre_n sel3 sel_n3 bl15 blb15 dl3 dlb3 vdda vdd 0 keel_column
 
 * slice 0 takes sense enable through the gate below
 xslice0 pre_n wen din sae0 dl0 dlb0 dout0 vdd 0 keel_rwslice

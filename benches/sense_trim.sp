@@ -4,6 +4,7 @@ KEEL sense margin: trim search of the slice 0 sense amplifier
 * sense_trim.sp   Offset of slice 0 on its data lines
 * ============================================================================
 
+.include ../spice/keel_column.spice
 .include ../spice/keel_rwslice.spice
 
 * ----------------------------------------------------------------------------
@@ -31,12 +32,13 @@ xbuf_sel_n  vdd 0 0 vdd vdd sel_n   sky130_fd_sc_hd__buf_2
 * Data lines
 * ----------------------------------------------------------------------------
 
-* The four legs of group 0 load the data lines. Their bitlines sit at vdd, as
-* the floating bitlines of the array do after precharge.
-xleg0   sel sel_n vdd vdd dl0 dlb0 vdd 0 keel_muxleg
-xleg1   sel sel_n vdd vdd dl0 dlb0 vdd 0 keel_muxleg
-xleg2   sel sel_n vdd vdd dl0 dlb0 vdd 0 keel_muxleg
-xleg3   sel sel_n vdd vdd dl0 dlb0 vdd 0 keel_muxleg
+* The four columns of group 0 load the data lines, wordlines low and
+* precharge off. Their bitlines sit at vdd, as the floating bitlines of the
+* array do after precharge.
+xcol0   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd sel sel_n vdd vdd dl0 dlb0 vdd vdd 0 keel_column
+xcol1   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd sel sel_n vdd vdd dl0 dlb0 vdd vdd 0 keel_column
+xcol2   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd sel sel_n vdd vdd dl0 dlb0 vdd vdd 0 keel_column
+xcol3   0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd sel sel_n vdd vdd dl0 dlb0 vdd vdd 0 keel_column
 
 xslice0 pre_n wen din sae0 dl0 dlb0 dout0 vdd 0 keel_rwslice
 cdout0  dout0 0 10f
@@ -70,6 +72,71 @@ xpass_dlb    trim_dlb read_on dlb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 
 * every trim step starts with dout low
 .ic v(xslice0.xsense.q)=0  v(xslice0.xsense.qb)={vdd}
+* column cells, all holding 0
+.ic v(xcol0.xbit0.q)=0 v(xcol0.xbit0.qb)={vdd}
+.ic v(xcol0.xbit1.q)=0 v(xcol0.xbit1.qb)={vdd}
+.ic v(xcol0.xbit2.q)=0 v(xcol0.xbit2.qb)={vdd}
+.ic v(xcol0.xbit3.q)=0 v(xcol0.xbit3.qb)={vdd}
+.ic v(xcol0.xbit4.q)=0 v(xcol0.xbit4.qb)={vdd}
+.ic v(xcol0.xbit5.q)=0 v(xcol0.xbit5.qb)={vdd}
+.ic v(xcol0.xbit6.q)=0 v(xcol0.xbit6.qb)={vdd}
+.ic v(xcol0.xbit7.q)=0 v(xcol0.xbit7.qb)={vdd}
+.ic v(xcol0.xbit8.q)=0 v(xcol0.xbit8.qb)={vdd}
+.ic v(xcol0.xbit9.q)=0 v(xcol0.xbit9.qb)={vdd}
+.ic v(xcol0.xbit10.q)=0 v(xcol0.xbit10.qb)={vdd}
+.ic v(xcol0.xbit11.q)=0 v(xcol0.xbit11.qb)={vdd}
+.ic v(xcol0.xbit12.q)=0 v(xcol0.xbit12.qb)={vdd}
+.ic v(xcol0.xbit13.q)=0 v(xcol0.xbit13.qb)={vdd}
+.ic v(xcol0.xbit14.q)=0 v(xcol0.xbit14.qb)={vdd}
+.ic v(xcol0.xbit15.q)=0 v(xcol0.xbit15.qb)={vdd}
+.ic v(xcol1.xbit0.q)=0 v(xcol1.xbit0.qb)={vdd}
+.ic v(xcol1.xbit1.q)=0 v(xcol1.xbit1.qb)={vdd}
+.ic v(xcol1.xbit2.q)=0 v(xcol1.xbit2.qb)={vdd}
+.ic v(xcol1.xbit3.q)=0 v(xcol1.xbit3.qb)={vdd}
+.ic v(xcol1.xbit4.q)=0 v(xcol1.xbit4.qb)={vdd}
+.ic v(xcol1.xbit5.q)=0 v(xcol1.xbit5.qb)={vdd}
+.ic v(xcol1.xbit6.q)=0 v(xcol1.xbit6.qb)={vdd}
+.ic v(xcol1.xbit7.q)=0 v(xcol1.xbit7.qb)={vdd}
+.ic v(xcol1.xbit8.q)=0 v(xcol1.xbit8.qb)={vdd}
+.ic v(xcol1.xbit9.q)=0 v(xcol1.xbit9.qb)={vdd}
+.ic v(xcol1.xbit10.q)=0 v(xcol1.xbit10.qb)={vdd}
+.ic v(xcol1.xbit11.q)=0 v(xcol1.xbit11.qb)={vdd}
+.ic v(xcol1.xbit12.q)=0 v(xcol1.xbit12.qb)={vdd}
+.ic v(xcol1.xbit13.q)=0 v(xcol1.xbit13.qb)={vdd}
+.ic v(xcol1.xbit14.q)=0 v(xcol1.xbit14.qb)={vdd}
+.ic v(xcol1.xbit15.q)=0 v(xcol1.xbit15.qb)={vdd}
+.ic v(xcol2.xbit0.q)=0 v(xcol2.xbit0.qb)={vdd}
+.ic v(xcol2.xbit1.q)=0 v(xcol2.xbit1.qb)={vdd}
+.ic v(xcol2.xbit2.q)=0 v(xcol2.xbit2.qb)={vdd}
+.ic v(xcol2.xbit3.q)=0 v(xcol2.xbit3.qb)={vdd}
+.ic v(xcol2.xbit4.q)=0 v(xcol2.xbit4.qb)={vdd}
+.ic v(xcol2.xbit5.q)=0 v(xcol2.xbit5.qb)={vdd}
+.ic v(xcol2.xbit6.q)=0 v(xcol2.xbit6.qb)={vdd}
+.ic v(xcol2.xbit7.q)=0 v(xcol2.xbit7.qb)={vdd}
+.ic v(xcol2.xbit8.q)=0 v(xcol2.xbit8.qb)={vdd}
+.ic v(xcol2.xbit9.q)=0 v(xcol2.xbit9.qb)={vdd}
+.ic v(xcol2.xbit10.q)=0 v(xcol2.xbit10.qb)={vdd}
+.ic v(xcol2.xbit11.q)=0 v(xcol2.xbit11.qb)={vdd}
+.ic v(xcol2.xbit12.q)=0 v(xcol2.xbit12.qb)={vdd}
+.ic v(xcol2.xbit13.q)=0 v(xcol2.xbit13.qb)={vdd}
+.ic v(xcol2.xbit14.q)=0 v(xcol2.xbit14.qb)={vdd}
+.ic v(xcol2.xbit15.q)=0 v(xcol2.xbit15.qb)={vdd}
+.ic v(xcol3.xbit0.q)=0 v(xcol3.xbit0.qb)={vdd}
+.ic v(xcol3.xbit1.q)=0 v(xcol3.xbit1.qb)={vdd}
+.ic v(xcol3.xbit2.q)=0 v(xcol3.xbit2.qb)={vdd}
+.ic v(xcol3.xbit3.q)=0 v(xcol3.xbit3.qb)={vdd}
+.ic v(xcol3.xbit4.q)=0 v(xcol3.xbit4.qb)={vdd}
+.ic v(xcol3.xbit5.q)=0 v(xcol3.xbit5.qb)={vdd}
+.ic v(xcol3.xbit6.q)=0 v(xcol3.xbit6.qb)={vdd}
+.ic v(xcol3.xbit7.q)=0 v(xcol3.xbit7.qb)={vdd}
+.ic v(xcol3.xbit8.q)=0 v(xcol3.xbit8.qb)={vdd}
+.ic v(xcol3.xbit9.q)=0 v(xcol3.xbit9.qb)={vdd}
+.ic v(xcol3.xbit10.q)=0 v(xcol3.xbit10.qb)={vdd}
+.ic v(xcol3.xbit11.q)=0 v(xcol3.xbit11.qb)={vdd}
+.ic v(xcol3.xbit12.q)=0 v(xcol3.xbit12.qb)={vdd}
+.ic v(xcol3.xbit13.q)=0 v(xcol3.xbit13.qb)={vdd}
+.ic v(xcol3.xbit14.q)=0 v(xcol3.xbit14.qb)={vdd}
+.ic v(xcol3.xbit15.q)=0 v(xcol3.xbit15.qb)={vdd}
 
 * ----------------------------------------------------------------------------
 * Analysis
