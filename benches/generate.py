@@ -276,11 +276,134 @@ def clock_steps(count):
 
 
 # ----------------------------------------------------------------------------
+# Column bench of the drawn core
+# ----------------------------------------------------------------------------
+# The tested column 0 shares its data lines with columns 1 to 3 of its group
+# and its local wordlines with columns 4, 8 and 12, whose mux legs are off.
+# Pulses are fixed and wide enough for every corner, because this bench checks
+# the drawn cells and not the self-timing.
+
+COLUMN_PERIOD_NS = 10.0
+COLUMN_GROUP = (0, 1, 2, 3)
+COLUMN_LOADS = (4, 8, 12)
+COLUMN_ROWS = (0, signature.ROWS - 1)
+
+# times within a cycle, ns
+DATA_SET           = 0.5
+PRECHARGE_OFF      = 1.0
+WORDLINE_ON        = 1.5
+SENSE_ON           = 3.0
+READ_WORDLINE_OFF  = 3.5
+SENSE_OFF          = 4.5
+WRITE_WORDLINE_OFF = 4.5
+WRITE_OFF          = 5.0
+PRECHARGE_ON       = 5.5
+READ_SAMPLE        = 9.5
+
+
+def column_accesses():
+    """(write, row, value) a cycle: write 0, read, write 1, read, in the first row and then the last."""
+    return [(write, row, value) for row in COLUMN_ROWS for value in (0, 1) for write in (True, False)]
+
+
+def column_preset(row, column):
+    """A checkerboard, with the tested cells opposite to their first write."""
+    if column == 0 and row in COLUMN_ROWS:
+        return 1
+    return (row + column + 1) % 2
+
+
+def column_levels():
+    steps = {name: [(0.0, 0)] for name in ("pre_n", "wen", "din", "sae", "sel", "wl0_0", "wl15_0")}
+    steps["sel_n"] = [(0.0, 1)]
+    for number, (write, row, value) in enumerate(column_accesses()):
+        start = number * COLUMN_PERIOD_NS
+        wordline = f"wl{row}_0"
+        closed = start + (WRITE_WORDLINE_OFF if write else READ_WORDLINE_OFF)
+        steps["pre_n"] += [(start + PRECHARGE_OFF, 1), (start + PRECHARGE_ON, 0)]
+        steps[wordline] += [(start + WORDLINE_ON, 1), (closed, 0)]
+        steps["sel"] += [(start + WORDLINE_ON, 1), (closed, 0)]
+        steps["sel_n"] += [(start + WORDLINE_ON, 0), (closed, 1)]
+        if write:
+            steps["din"].append((start + DATA_SET, value))
+            steps["wen"] += [(start + WORDLINE_ON, 1), (start + WRITE_OFF, 0)]
+        else:
+            steps["sae"] += [(start + SENSE_ON, 1), (start + SENSE_OFF, 0)]
+    return steps
+
+
+def column_instance(column):
+    if column % 4 == 0:
+        wordlines = ["wl0_0"] + ["low"] * (signature.ROWS - 2) + ["wl15_0"]
+    else:
+        wordlines = ["low"] * signature.ROWS
+    legs = "sel sel_n" if column == 0 else "low high"
+    lines = "dl dlb" if column in COLUMN_GROUP else "vdd vdd"
+    return f"xcol{column:<2} {' '.join(wordlines)} pre_n {legs} bl{column} blb{column} {lines} vdd vdd 0 keel_column"
+
+
+def column_deck():
+    accesses = column_accesses()
+    stop = len(accesses) * COLUMN_PERIOD_NS
+    lines = ["KEEL column bench: drawn column and slice, write and read in two rows", ""]
+    lines += banner("column.sp", "Drawn column with its group and wordline loads", "")
+    lines += [".include ../spice/keel_column.spice",
+              ".include ../spice/keel_rwslice.spice", "",
+              "* VDDA is VDD, as through the header's main fingers",
+              "vsupply vdd   0 {vdd}",
+              "vbench  vddb  0 {vdd}", "",
+              "* group of four columns on one data-line pair, and its slice"]
+    lines += [column_instance(column) for column in COLUMN_GROUP]
+    lines += ["xslice0 pre_n wen din sae dl dlb dout vdd 0 keel_rwslice", "cdout dout 0 10f", "",
+              "* columns of the same leg in the other groups, on the tested wordlines"]
+    lines += [column_instance(column) for column in COLUMN_LOADS]
+    lines += ["", "* held levels through kit buffers",
+              "xbhigh vddb 0 0 vddb vddb high sky130_fd_sc_hd__buf_2",
+              "xblow  0    0 0 vddb vddb low  sky130_fd_sc_hd__buf_2", "",
+              "* controls, 100 ps edges", *inputs(column_levels()), "", "* cells"]
+    for column in COLUMN_GROUP + COLUMN_LOADS:
+        for row in range(signature.ROWS):
+            node = f"xcol{column}.xbit{row}"
+            high = column_preset(row, column)
+            lines.append(f".ic v({node}.q)={'{vdd}' if high else 0} v({node}.qb)={0 if high else '{vdd}'}")
+    lines += ["", "* output latch opposite to the first read",
+              ".ic v(xslice0.xsense.q)={vdd} v(xslice0.xsense.qb)=0",
+              "", f".tran 0.25n {stop:g}n", "", "* reads, a wrong value is one error"]
+    terms = []
+    for number, (write, row, value) in enumerate(accesses):
+        if write:
+            continue
+        time = number * COLUMN_PERIOD_NS + READ_SAMPLE
+        lines.append(f".meas tran read{number} find v(dout) at={time:g}n")
+        lines.append(f".meas tran read{number}_wrong param='(read{number} > vdd/2) != {value}'")
+        terms.append(f"read{number}_wrong")
+    lines += ["", "* cells of the group at the end, a changed cell is one error"]
+    final = {(row, 0): 1 for row in COLUMN_ROWS}
+    end = stop - COLUMN_PERIOD_NS + READ_SAMPLE
+    for column in COLUMN_GROUP:
+        for row in range(signature.ROWS):
+            node = f"xcol{column}.xbit{row}"
+            expected = final.get((row, column), column_preset(row, column))
+            lines.append(f".meas tran cell{column}_{row} find par('v({node}.q) - v({node}.qb)') at={end:g}n")
+            lines.append(f".meas tran cell{column}_{row}_wrong param='(cell{column}_{row} > 0) != {expected}'")
+            terms.append(f"cell{column}_{row}_wrong")
+    lines += ["", "* error count"]
+    for column in COLUMN_GROUP:
+        part = [term for term in terms if term.startswith(f"cell{column}_")]
+        lines.append(f".meas tran cells{column}_errors param='{' + '.join(part)}'")
+    reads = [term for term in terms if term.startswith("read")]
+    lines.append(f".meas tran errors param='{' + '.join(reads + [f'cells{column}_errors' for column in COLUMN_GROUP])}'")
+    lines += ["", ".end"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
 
 FILES = {"benches/dies.spice": dies, "benches/macro.sp": macro_deck, "benches/read.sp": read_deck,
-         "benches/standby.sp": standby_deck, "benches/blocks/energy.sp": energy_deck}
+         "benches/standby.sp": standby_deck, "benches/column.sp": column_deck,
+         "benches/blocks/energy.sp": energy_deck}
 
 
 def main():
