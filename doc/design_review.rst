@@ -100,3 +100,67 @@ The findings, their severity and their fixes are listed below.
        precharge enable), and the signature and flips benches follow the
        same sequence.
      - signature and flips benches, macro bench
+   * - C1
+     - The first cut drew 166.7 uA against 120 uA at tt_025C_1v80. Every read
+       and every write swung all 16 bitline pairs of the open row almost
+       fully, wl_en drove all 16 final NANDs on every access, and the timing
+       drivers switched about 200 fF a cycle.
+     - Serious
+     - Energy table from a split-supply run (design note 5). Local wordlines,
+       one a column-select leg, so an access opens only the four cells of its
+       word, and wl_en removed (col_en times the wordlines). A fixed shorter
+       read window and a replica bitline were tried first and failed (notes
+       5 and 9). The row is not met yet and stands in signoff/pending with
+       its best figure.
+     - supply_current (macro bench), benches/blocks/energy.sp
+   * - C2
+     - The bitlines floated 0.29 V below ground from RELEASE to READY, so the
+       pass gates leaked during the power-up race and added their mismatch
+       to every cell's offset.
+     - Serious
+     - keel_header releases the bitline clamps only after the wordlines are
+       low (design note 7).
+     - bitline_min (signature.bitline_min_mv at -50 mV or above), flips bench
+   * - C3
+     - CI took 70 to 85 minutes on 8 cores for about 210 CPU-minutes, and a
+       four-die wake held 5.6 to 6.2 GB, so only three runs fitted side by
+       side.
+     - Serious
+     - Wake benches simulate one die a run with four seeds derived from the
+       sample's seed, the sense bench runs its trim search on the slice
+       alone, parallel runs are counted at 2.75 GB each.
+     - CPU and memory table and CI wall time in README.md
+   * - C4
+     - At 1.62 V the kit's devices are slower at -40 C than at 105 C, so the
+       slowest read lies at ss, -40 C, 1.62 V, outside the five corners.
+     - Moderate
+     - Sense enable from a fast tap after read_end_n, read checked at the
+       cold point.
+     - read bench at ss_105C_1v62 with temp=-40 (crossing runs)
+   * - P1
+     - A circuit fault in a drawn block moves no figure once every bench
+       simulates the extraction, and is caught only by LVS.
+     - Serious
+     - Circuit faults are planted in blocks that stay schematic
+       (timing_long_stage in keel_timing), the layout fault in the layout
+       script.
+     - faults of signoff/keel.toml and signoff/keel_core.toml
+   * - P2
+     - The keel_timing budget could not hold its own loads (165 fF of
+       drivers against 44 fF a cycle).
+     - Serious
+     - Budget recounted from each part's loads (107 uA on the schematic),
+       wl_en removed with the local wordlines.
+     - energy bench, supply_current
+   * - P4
+     - 180 CPU-minutes over three parallel runs is 60 minutes of wall time.
+     - Serious
+     - One die a run, no run over about 2.7 GB.
+     - CPU and memory table and CI wall time in README.md
+   * - P5
+     - Measures that pick a worst had no tests, so a measure that took the
+       better wake would pass.
+     - Minor
+     - Known-answer, both-orders and bad-input tests for every measure.
+     - tests/test_macro.py, tests/test_wake.py, tests/test_sense.py,
+       tests/test_symmetry.py

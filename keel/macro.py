@@ -132,6 +132,7 @@ def measures(drawn=True):
             else:
                 lines.append(f".meas tran rd_{number}_{bit} find v(dout{bit}) at={read_sample_time(access)}n")
     window = (edge(FIRST_PATTERN_EDGE), edge(DROP_EDGE))
+    lines.append(".save " + " ".join(sorted(set(re.findall(r"[vi]\([^)]+\)", "\n".join(lines) + " v(wake) v(ready) i(vsupply)")))))
     lines.append(f".meas tran supply_a avg i(vsupply) from={window[0]}n to={window[1]}n")
     lines.append(".meas tran wake1_s trig v(wake) val='vdd/2' rise=1 targ v(ready) val='vdd/2' rise=1")
     lines.append(".meas tran wake2_s trig v(wake) val='vdd/2' rise=2 targ v(ready) val='vdd/2' rise=2")
