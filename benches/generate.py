@@ -131,6 +131,12 @@ def read_cells():
     return cells
 
 
+def high_node(array, row, column):
+    """The node of a read-bench cell that holds the supply."""
+    side = "q" if read_cells()[row][column] else "qb"
+    return signature.cell_node(f"{array}.xcol{column}", row, side, DRAWN)
+
+
 def cell_conditions(array):
     """.ic lines that set every cell of the array instance to read_cells()."""
     lines = []
@@ -142,9 +148,9 @@ def cell_conditions(array):
 
 
 def read_deck():
-    reads = [macro.Access(edge, False, word) for edge, word in zip(range(6, 10), READ_WORDS * 2)]
+    reads = [macro.Access(edge, False, word) for edge, word in zip(access.READ_EDGES, READ_WORDS * 2)]
     steps = macro.levels(reads, wake_drop=False, func=False)
-    stop = macro.edge(9) + 6
+    stop = macro.edge(access.READ_EDGES[-1]) + 6
     lines = ["KEEL read bench: clock to data out of one group of reads", ""]
     lines += banner("read.sp", "Read access, column with the other columns as loads", " from keel/access.py")
     lines += [".include ../build/logic/keel_logic.spice",
@@ -260,11 +266,13 @@ def standby_deck():
     lines += cell_conditions("xmacro.xarray")
     lines += [".ic v(xmacro.vdda)={vdd}", "",
               f".tran 0.5n {STANDBY_WINDOW[1]}n", "",
-              "* clamp discharge, VDDA and the high node of a cell below 50 mV",
+              "* clamp discharge, VDDA and the high node of one cell a leg below 50 mV",
               ".meas tran clamp_on when v(xmacro.clamp)='vdd/2' rise=1",
               ".meas tran vdda_low when v(xmacro.vdda)=0.05 fall=1",
-              f".meas tran node_low when v({signature.cell_node('xmacro.xarray.xcol1', 0, 'q', DRAWN)})=0.05 fall=1",
-              ".meas tran discharge_ns param='(max(vdda_low, node_low) - clamp_on)*1e9'", "",
+              *(f".meas tran node_low{leg} when v({high_node('xmacro.xarray', 0, 5 * leg)})=0.05 fall=1"
+                for leg in range(4)),
+              ".meas tran discharge_ns param='(max(max(vdda_low, max(node_low0, node_low1)), max(node_low2, node_low3))"
+              " - clamp_on)*1e9'", "",
               "* power-down current with the clock stopped",
               f".meas tran supply_a avg i(vsupply) from={STANDBY_WINDOW[0]}n to={STANDBY_WINDOW[1]}n",
               ".meas tran powerdown_ua param='-supply_a*1e6'", "", ".end"]

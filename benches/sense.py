@@ -3,9 +3,10 @@
 # ============================================================================
 # Each trim step of the whole read path would solve the operating point of
 # the array again, so the search runs on slice 0 and its data lines alone.
-# The trim netlist draws its own mismatch, so every one of its transistors
-# that also sits in the read netlist is given the threshold shift printed by
-# the reads, and both shifts are compared before the offset is used.
+# The trim netlist draws its own mismatch, so every transistor of slice 0 and
+# of the group's columns is given the threshold shift printed by the reads,
+# and both shifts are compared before the offset is used. The trim path's
+# switches pass static levels, so their own draws do not enter the offset.
 
 import os
 import re
@@ -24,11 +25,7 @@ LEVELS = [ROOT / "spice" / "keel_column.spice", ROOT / "spice" / "keel_rwslice.s
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 # trim instance and its twin in the read netlist
-TWINS = {"xslice0": "xslice0", "xbuf_read": "xbuf_read", "xbuf_trim": "xbuf_trim",
-         "xsae_read_n": "xsae_read_n", "xsae_read_p": "xsae_read_p",
-         "xsae_trim_n": "xsae_trim_n", "xsae_trim_p": "xsae_trim_p",
-         "xbuf_sae": "xbuf_sae", "xpass_dl": "xpass_dl", "xpass_dlb": "xpass_dlb",
-         "xcol0": "xcol0", "xcol1": "xcol1", "xcol2": "xcol2", "xcol3": "xcol3"}
+TWINS = {"xslice0": "xslice0", "xcol0": "xcol0", "xcol1": "xcol1", "xcol2": "xcol2", "xcol3": "xcol3"}
 DRAWN = ("xcol", "xslice")
 
 

@@ -101,8 +101,7 @@ xcol13 wl0_1 wl1_1 wl2_1 wl3_1 wl4_1 wl5_1 wl6_1 wl7_1 wl8_1 wl9_1 wl10_1 wl11_1
 xcol14 wl0_2 wl1_2 wl2_2 wl3_2 wl4_2 wl5_2 wl6_2 wl7_2 wl8_2 wl9_2 wl10_2 wl11_2 wl12_2 wl13_2 wl14_2 wl15_2 pre_n sel2 sel_n2 bl14 blb14 dl3 dlb3 vdda vdd 0 keel_column
 xcol15 wl0_3 wl1_3 wl2_3 wl3_3 wl4_3 wl5_3 wl6_3 wl7_3 wl8_3 wl9_3 wl10_3 wl11_3 wl12_3 wl13_3 wl14_3 wl15_3 pre_n sel3 sel_n3 bl15 blb15 dl3 dlb3 vdda vdd 0 keel_column
 
-* slice 0 takes sense enable through the gate below
-xslice0 pre_n wen din sae0 dl0 dlb0 dout0 vdd 0 keel_rwslice
+xslice0 pre_n wen din sae  dl0 dlb0 dout0 vdd 0 keel_rwslice
 xslice1 pre_n wen din sae  dl1 dlb1 dout1 vdd 0 keel_rwslice
 xslice2 pre_n wen din sae  dl2 dlb2 dout2 vdd 0 keel_rwslice
 xslice3 pre_n wen din sae  dl3 dlb3 dout3 vdd 0 keel_rwslice
@@ -111,38 +110,6 @@ cdout0 dout0 0 10f
 cdout1 dout1 0 10f
 cdout2 dout2 0 10f
 cdout3 dout3 0 10f
-
-* ----------------------------------------------------------------------------
-* Trim path, held in read mode
-* ----------------------------------------------------------------------------
-
-* benches/sense_trim.sp drives the same devices in trim mode. They stay here
-* so that sense enable reaches slice 0 through the same gate, and so that the
-* instances keep their order and with it their mismatch draws.
-
-* mode levels
-vread_on  read_on_src 0 dc {vdd}
-vtrim_on  trim_on_src 0 dc 0
-xbuf_read read_on_src 0 0 vdd vdd read_on sky130_fd_sc_hd__buf_2
-xbuf_trim trim_on_src 0 0 vdd vdd trim_on sky130_fd_sc_hd__buf_2
-
-* sense enable select
-xsae_read_n  sae       read_on sae0 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsae_read_p  sae       trim_on sae0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsae_trim_n  sae_bench trim_on sae0 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsae_trim_p  sae_bench read_on sae0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* held low, with the breakpoints of the trim pulse
-vsae_bench   sae_src 0 pwl(0 0  0.45n 0  0.55n 0)
-xbuf_sae     sae_src 0 0 vdd vdd sae_bench sky130_fd_sc_hd__buf_2
-
-* input levels
-* The sources sit at vdd, so the off pass devices leak nothing into the data
-* lines.
-vtrim_dl     trim_dl  0 dc {vdd}
-vtrim_dlb    trim_dlb 0 dc {vdd}
-xpass_dl     trim_dl  read_on dl0  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpass_dlb    trim_dlb read_on dlb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Initial state
@@ -439,7 +406,7 @@ xpass_dlb    trim_dlb read_on dlb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 * Gmin stepping from the start converges in about 120 iterations every time.
 .option noinit noopiter
 .csparam vdd_run = {vdd}
-.save v(sae0) v(dl0) v(dlb0) v(dout0)
+.save v(sae) v(dl0) v(dlb0) v(dout0)
 
 .control
 let half           = vdd_run / 2
@@ -458,8 +425,8 @@ tran 50p 16n
 let t_sae1  = -1
 let t_sae0  = -1
 let t_dout1 = -1
-meas tran t_sae1  when v(sae0)=$&half  rise=1 > /dev/null
-meas tran t_sae0  when v(sae0)=$&half  rise=2 > /dev/null
+meas tran t_sae1  when v(sae)=$&half  rise=1 > /dev/null
+meas tran t_sae0  when v(sae)=$&half  rise=2 > /dev/null
 meas tran t_dout1 when v(dout0)=$&half rise=1 > /dev/null
 if t_sae1 lt 2e-9 or t_sae1 gt 12e-9 or t_sae0 lt 12e-9
   echo "error: sense enable missing in a read"

@@ -101,7 +101,10 @@ def bench_reads(waves, vdd, reads):
     return found
 
 
-READS = [(macro.edge(7) * 1e-9, 0x0, 0xF), (macro.edge(8) * 1e-9, 0xF, 0x0), (macro.edge(9) * 1e-9, 0x0, 0xF)]
+# Words 0, 63, 0, 63 with an idle cycle after the first read, so that one timed
+# read follows an idle cycle and the others follow reads
+READ_EDGES = (6, 8, 9, 10)
+READS = [(macro.edge(8) * 1e-9, 0x0, 0xF), (macro.edge(9) * 1e-9, 0xF, 0x0), (macro.edge(10) * 1e-9, 0x0, 0xF)]
 
 
 def main():
