@@ -194,3 +194,32 @@ subcircuit of n ports connected its last port correctly for n up to 99 and
 left it open for n of 100 or more, with no message, whatever that port's
 name. The header was moved inside keel_array, which takes the bitline ports
 away and leaves 89, and no subcircuit of the project has 100 ports or more.
+
+11. Local wordlines (supply current, fourth attempt)
+===================================================
+
+Every row now has four local wordlines, one a column-select leg, so that an
+access opens only the four cells of its word and the other twelve bitline
+pairs of the row stay precharged. The column NAND that drives a leg's mux
+select also drives its wordline enable, so keel_timing lost wl_en and its
+8 um driver. The energy bench at tt_025C_1v80 (schematic, the bit cell,
+precharge and mux leg still with their estimated wire loads) gave 129.2 uA
+against 167.1 uA, with the array at 38.9 uA, keel_timing at 40.6 uA, the
+predecoder at 23.0 uA and the logic at 26.7 uA. The predecoder rose by 4 uA,
+because each leg enable drives the 16 wordline NANDs of its leg.
+
+With the column and the slice drawn and extracted, the macro bench drew 162.0
+and 163.1 uA in its two samples (``signoff sim`` of bench macro at
+tt_025C_1v80, extracted core), and the energy bench gave 163.0 uA: the
+array 58.8 uA, keel_timing 51.9 uA, the predecoder 24.9 uA. The extraction
+puts about 14 fF of wiring on each latch node of the sense amplifier, about
+10 fF on q and qb of its output latch and 9 fF on each data line of the
+slice, and 11.7 fF of wiring on every bitline, all switching on every read.
+The row stays open. The levers not yet taken are a shorter slice wiring, the
+precharge devices at minimum width (pre_n switches 60 gates every access),
+a smaller latch pair in the sense amplifier, and a shorter delay chain.
+
+The block bench benches/blocks/timing.sp was removed with this change,
+because it modelled the global wordlines with estimated column loads. The
+read window, the gaps between precharge and wordline and the write pulse are
+now read from probes of the read and macro benches.
