@@ -55,6 +55,11 @@ WELL_N       = 0.34    # n-diffusion to nwell
 STUB         = 0.26    # met1 stub height at an mcon and a via
 TRACK        = 0.26    # met2 track width
 TRACK_PITCH  = 0.42
+THIN_TRACK   = 0.14    # met2 supply track beside the wordline landing
+MET1_SPACE   = 0.14
+MET2_SPACE   = 0.14
+STRAP_PITCH  = 0.65    # met3 wordline tracks of one row, one a leg
+STRAPS       = 4
 
 
 # ----------------------------------------------------------------------------
@@ -228,6 +233,12 @@ class Canvas:
 # each crosses on li over the other inverter's gate poly, q at y1 and qb at
 # y2. The nwell edge lies halfway between y1 and y2, so that both crossings
 # see the same spacings to the rails and diffusions.
+#
+# Abutted columns sit on different local wordlines, so the met1 wordline stops
+# short of the cell sides. A via on the axis lifts it to a met2 landing long
+# enough for any of the four met3 wordline tracks of its row to drop a via2.
+# The vss track forks around the landing, and the vdda pair is kept thin there
+# to stay clear of the bitlines.
 
 class Bitcell:
     def __init__(self, layout):
@@ -252,7 +263,14 @@ class Bitcell:
         self.x_bit = self.x_pass + l_pg / 2 + GATE_CONTACT + CONTACT / 2
         self.x_end = self.x_bit + CONTACT / 2 + DIFF_END
         self.half = self.x_end + DIFF_SPACE / 2
-        self.x_vdda = 0.55
+
+        # met2: wordline landing on the axis, vss fork, vdda, bitline
+        self.x_landing = 0.14
+        self.x_fork = (self.x_landing + MET2_SPACE + 0.005, self.x_landing + MET2_SPACE + 0.005 + THIN_TRACK)
+        self.x_vdda_track = (self.x_fork[1] + MET2_SPACE + 0.005, self.x_fork[1] + MET2_SPACE + 0.005 + THIN_TRACK)
+        self.x_vdda = sum(self.x_vdda_track) / 2
+        if self.x_bit - TRACK / 2 - (self.x_vdda + TRACK / 2) < MET2_SPACE:
+            raise SystemExit("keel_layout: keel_bitcell has no room for its vdda via beside the bitline")
 
         # rows
         self.y_wl = 0.425
@@ -267,6 +285,20 @@ class Bitcell:
         self.p_top = self.p_bot + w_pu
         self.p_row = self.p_bot + w_pu / 2
         self.height = round(self.p_top + DIFF_SPACE + 0.125, 3)
+
+        # wordline landing between the vss via at y = 0 and the fork's join;
+        # straps are the via2 centres that the array's met3 tracks may use
+        self.wl_end = self.x_pass + CONTACT / 2 + 0.06
+        self.y_vss_join = VIA / 2 + 0.055
+        low = self.y_vss_join + MET2_SPACE + 0.005
+        self.landing = (low, low + (STRAPS - 1) * STRAP_PITCH + 0.2 + 2 * 0.085)
+        self.y_lift = low + 0.085 + VIA / 2
+        self.straps = [low + 0.085 + 0.1 + k * STRAP_PITCH for k in range(STRAPS)]
+        self.y_fork_join = self.landing[1] + MET2_SPACE + 0.005
+        if self.half - self.wl_end < MET1_SPACE:
+            raise SystemExit("keel_layout: keel_bitcell wordline reaches the cell side")
+        if self.y_fork_join + THIN_TRACK + MET2_SPACE > self.height - 0.16:
+            raise SystemExit("keel_layout: keel_bitcell too short for its wordline landing")
         if self.row2 + CONTACT / 2 + 0.04 > self.n_top:
             raise SystemExit("keel_layout: keel_bitcell pull-down too narrow for two contacts")
 
@@ -276,6 +308,7 @@ class Bitcell:
     def draw(self, c, l_pd, l_pu, l_pg, w_pg):
         xg, xq, xj, xp, xb, xe, half = (self.x_gate, self.x_node, self.x_jog, self.x_pass,
                                         self.x_bit, self.x_end, self.half)
+        bottom, top = self.landing
         y_n, n_top, p_bot, p_top, h = self.y_n, self.n_top, self.p_bot, self.p_top, self.height
         y1, y2, yw = self.y1, self.y2, self.y_wl
 
@@ -313,9 +346,15 @@ class Bitcell:
             c.via(side * xb, self.row1)
             c.box("met2", side * (xb - TRACK / 2), -0.16, side * (xb + TRACK / 2), h + 0.16)
 
-            # vdda strap
-            c.box("met2", side * (self.x_vdda - TRACK / 2), -0.16, side * (self.x_vdda + TRACK / 2), h + 0.16)
+            # vdda track, wide at its rail via
+            inner, outer = self.x_vdda_track
+            c.box("met2", side * inner, -0.16, side * outer, h + 0.16)
+            c.box("met2", side * (self.x_vdda - TRACK / 2), h - 0.16, side * (self.x_vdda + TRACK / 2), h + 0.16)
             c.via(side * self.x_vdda, h)
+
+            # vss fork around the landing
+            inner, outer = self.x_fork
+            c.box("met2", side * inner, -0.16, side * outer, self.y_fork_join + THIN_TRACK)
 
         # cross-coupling: q to the right gate at y1, qb to the left gate at y2
         for side, y in ((1, y1), (-1, y2)):
@@ -334,13 +373,25 @@ class Bitcell:
         c.box("li", -0.085, vdda_bottom, 0.085, h + 0.085)
         c.mcon(0, 0)
         c.mcon(0, h)
-        c.via(0, 0)
-        c.box("met2", -TRACK / 2, -0.16, TRACK / 2, h + 0.16)
 
-        # rails and wordline
+        # vss on the axis below and above the landing, joined to the fork
+        # The join at the rail spans no more than the via needs, because the
+        # mirrored cell's landing starts just beyond it.
+        fork, low, join = self.x_fork[1], self.y_vss_join, self.y_fork_join
+        c.via(0, 0)
+        c.box("met2", -fork, -low, fork, low)
+        c.box("met2", -fork, join, fork, join + THIN_TRACK)
+        c.box("met2", -TRACK / 2, join, TRACK / 2, h + 0.16)
+
+        # rails
         c.box("met1", -half, -0.13, half, 0.13)
         c.box("met1", -half, h - 0.13, half, h + 0.13)
-        c.box("met1", -half, yw - 0.115, half, yw + 0.115)
+
+        # wordline, stopped inside the cell, and its lift to the landing
+        c.box("met1", -self.wl_end, yw - 0.115, self.wl_end, yw + 0.115)
+        c.box("met1", -0.16, min(yw, self.y_lift) - 0.13, 0.16, max(yw, self.y_lift) + 0.13)
+        c.via(0, self.y_lift)
+        c.box("met2", -self.x_landing, bottom, self.x_landing, top)
 
 
 # ----------------------------------------------------------------------------
@@ -379,15 +430,16 @@ class Column:
         half = bitcell.half
         xb = bitcell.x_bit
 
-        # cells
+        # cells, each wordline labelled on its met2 landing
+        middle = sum(bitcell.landing) / 2
         for row in range(ROWS):
             if row % 2 == 0:
                 c.place(bitcell.cell, 0, row * h)
-                y_wl = row * h + bitcell.y_wl
+                y_wl = row * h + middle
             else:
                 c.place(bitcell.cell, 0, (row + 1) * h, mirror_x=True)
-                y_wl = (row + 1) * h - bitcell.y_wl
-            c.label("met1", f"wl{row}", -half + 0.3, y_wl)
+                y_wl = (row + 1) * h - middle
+            c.label("met2", f"wl{row}", 0, y_wl)
         self.top = ROWS * h
 
         # vdd rail and well tap

@@ -76,3 +76,60 @@ def test_shipped_blocks_draw_with_matching_ports():
     column = keel_layout.Column(layout, bitcell)
     rwslice = keel_layout.Slice(layout, column.width)
     assert rwslice.width == pytest.approx(4 * column.width)
+
+
+# ----------------------------------------------------------------------------
+# Local wordlines
+# ----------------------------------------------------------------------------
+
+import keel_wltile  # noqa: E402
+import klayout.db as db  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    layout = keel_layout.new_layout()
+    bitcell = keel_layout.Bitcell(layout)
+    column = keel_layout.Column(layout, bitcell)
+    return layout, bitcell, column
+
+
+def test_wordline_stops_short_of_the_cell_sides(drawn):
+    layout, bitcell, _ = drawn
+    met1 = layout.layer(*keel_layout.LAYERS["met1"])
+    edge = keel_layout.dbu(bitcell.half - keel_layout.MET1_SPACE)
+    band = db.Box(-edge, keel_layout.dbu(bitcell.y_wl - 0.13), edge, keel_layout.dbu(bitcell.y_wl + 0.13))
+    wordline = [shape.bbox() for shape in bitcell.cell.shapes(met1).each() if shape.bbox().overlaps(band)]
+    assert wordline
+    assert all(-edge <= box.left and box.right <= edge for box in wordline)
+
+
+def test_every_track_lands_on_its_own_leg(drawn):
+    layout, _, column = drawn
+    tile = keel_wltile.draw_tile(layout, column)
+    assert keel_wltile.check_straps(layout, tile, column) == keel_layout.ROWS * keel_wltile.LEGS
+    layout.delete_cell(tile.cell_index())
+
+
+def test_wordline_bridged_to_the_neighbour_fails(drawn):
+    layout, bitcell, column = drawn
+    tile = keel_wltile.draw_tile(layout, column)
+    d = keel_layout.dbu
+    y = bitcell.y_wl
+    tile.shapes(layout.layer(*keel_layout.LAYERS["met1"])).insert(
+        db.Box(d(bitcell.wl_end - 0.2), d(y - 0.1), d(column.width - bitcell.wl_end + 0.2), d(y + 0.1)))
+    with pytest.raises(SystemExit, match="wl0_0"):
+        keel_wltile.check_straps(layout, tile, column)
+    layout.delete_cell(tile.cell_index())
+
+
+def test_via_on_the_wrong_leg_fails(drawn):
+    layout, bitcell, column = drawn
+    tile = keel_wltile.draw_tile(layout, column)
+    d = keel_layout.dbu
+    y = keel_wltile.strap_y(bitcell, 3, 2)
+    x = 1 * column.width
+    tile.shapes(layout.layer(*keel_wltile.VIA2)).insert(db.Box(d(x - 0.1), d(y - 0.1), d(x + 0.1), d(y + 0.1)))
+    with pytest.raises(SystemExit, match="shorted|wl3_2"):
+        keel_wltile.check_straps(layout, tile, column)
+    layout.delete_cell(tile.cell_index())
