@@ -4,10 +4,13 @@ KEEL design review
 
 The plan was reviewed before design work in readings that hunted failures in
 ordinary operation, in limits and mode changes, and in the budgets. The table
-below lists every finding, first those of the plan's review (R1 to R10) and
-then the cases of a second reading of the plan (S1 and S2). Coverage names
-the bench or run that holds the case. A case whose part is not built yet
-stands in signoff/pending.
+below lists every finding, first those of the plan's review (R1 to R10), then
+the cases of a second reading of the plan (S1 and S2), the review of the
+first cut (C1 to C4) with the findings on the plan after it (P1, P2, P4 and
+P5), and last a reading of the local wordlines, the drawn core and the new
+sense enable tap by a reviewer who had no part in them (K1 to K8). Coverage
+names the bench or run that holds the case. A case whose part is not built
+yet stands in signoff/pending.
 
 1. Findings
 ===========
@@ -164,3 +167,61 @@ The findings, their severity and their fixes are listed below.
      - Known-answer, both-orders and bad-input tests for every measure.
      - tests/test_macro.py, tests/test_wake.py, tests/test_sense.py,
        tests/test_symmetry.py
+   * - K1
+     - With the column drawn, the flips bench still named the leaf blocks in
+       its cell list and included the schematic column, so its decks could
+       not find the extracted cell nodes and every measure failed.
+     - Serious
+     - The wake benches take keel_column from the library like every other
+       bench.
+     - flips and signature benches in CI
+   * - K2
+     - With local wordlines the mux leg closes about 0.28 ns before the
+       wordline at ss_105C_1v62, so a write's driven window ends at the
+       select, and the block bench of the timing still used global
+       wordlines.
+     - Moderate
+     - The stale block bench was removed. The write window is held by the
+       macro bench, which writes and reads back both values through every
+       select at every corner, sf_n40C_1v62 included. No bench prints the
+       write margin in time.
+     - function_corners (macro bench)
+   * - K3
+     - The slowest read lies at ss, -40 C, 1.62 V, where no swing row runs.
+     - Moderate
+     - The sense bench was run at that point with 20 samples outside CI
+       (doc/crossings.rst).
+     - crossing runs
+   * - K4
+     - The sense bench fed sense enable to slice 0 through its trim switch,
+       so it fired later than in the read path and read a larger swing than
+       the read bench.
+     - Minor
+     - The reads of the sense bench take sense enable directly; the trim
+       switch stays in the trim netlist only.
+     - sense_swing, sense_margin
+   * - K5
+     - The supply current stays above the limit after the local wordlines.
+     - Moderate
+     - Figures and remaining levers in design note 11; the row stands in
+       signoff/pending.
+     - supply_current
+   * - K6
+     - The drawn cell's wordline ran the full cell width, so columns of
+       different legs abutted at their pitch would short their wordlines.
+     - Moderate
+     - The cell's wordline stops 0.35 um inside the column and is lifted to
+       a met2 landing that takes the via2 of one of four met3 tracks a row.
+       layout/keel_wltile.py draws four columns with their tracks and checks
+       the 64 wordline nets.
+     - KLayout DRC of the tile, tests/test_layout.py
+   * - K7
+     - The read bench timed only reads that follow reads.
+     - Minor
+     - An idle cycle precedes the first timed read.
+     - read_access
+   * - K8
+     - The standby bench checked the clear path of one leg only.
+     - Minor
+     - One cell of every leg is checked.
+     - standby bench (discharge_ns)
