@@ -8,10 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from keel import access, macro, signature  # noqa: E402
+from keel import access, macro, signature, wake  # noqa: E402
 
 EDGE_NS = 0.1
-DIES = 4
 WAKE_SAMPLE = "40n"
 MACRO_PORTS = ("clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 "
                "dout0 dout1 dout2 dout3 ready mode")
@@ -54,31 +53,55 @@ def inputs(steps):
 
 
 # ----------------------------------------------------------------------------
-# Four dies for the signature and flips benches
+# One die for the signature and flips benches
 # ----------------------------------------------------------------------------
 
-def dies():
-    lines = banner("dies.spice", "Four dies of header, predecoder and 16 columns", "")
-    lines += [".subckt keel_die soft_en main_en clamp pre_n vdd vss", "",
+def die():
+    lines = banner("die.spice", "One die woken from the clamped state", " from keel/wake.py")
+    lines += ["vsupply vdd 0 {vdd}", "",
+              "* wake sequence",
+              "* One state a 10 ns cycle as the sequencer steps it, DOWN from the start,",
+              "* then RELEASE, RAMP, FULL and READY. Precharge comes on with READY only, as",
+              "* in the macro.",
+              f"vclamp   clamp_in 0 pwl(0 {{vdd}} {wake.RELEASE_NS:g}n {{vdd}} {wake.RELEASE_NS + EDGE_NS:g}n 0)",
+              f"vsoft    soft_in  0 pwl(0 0 {wake.RAMP_NS:g}n 0 {wake.RAMP_NS + EDGE_NS:g}n {{vdd}})",
+              f"vmain    main_in  0 pwl(0 0 {wake.FULL_NS:g}n 0 {wake.FULL_NS + EDGE_NS:g}n {{vdd}})",
+              f"vpre     pre_in   0 pwl(0 {{vdd}} {wake.READY_NS:g}n {{vdd}} {wake.READY_NS + EDGE_NS:g}n 0)",
+              "xbclamp  clamp_in 0 0 vdd vdd clamp   sky130_fd_sc_hd__buf_2",
+              "xbsoft   soft_in  0 0 vdd vdd soft_en sky130_fd_sc_hd__buf_2",
+              "xbmain   main_in  0 0 vdd vdd main_en sky130_fd_sc_hd__buf_2",
+              "xbpre    pre_in   0 0 vdd vdd pre_n   sky130_fd_sc_hd__buf_2", "",
               "* header and clamps",
-              f"xheader soft_en main_en clamp vdd vdda vss {BITLINES} keel_header", "",
+              f"xheader soft_en main_en clamp vdd vdda 0 {BITLINES} keel_header", "",
               "* predecoder with the address and enables held low, clear on the clamp",
-              f"xdecode vss vss vss vss vss vss vss vss clamp {WORDLINES} {SELECTS} vdd vss keel_predecoder", "",
+              f"xdecode 0 0 0 0 0 0 0 0 clamp {WORDLINES} {SELECTS} vdd 0 keel_predecoder", "",
               "* columns without slices, so the data lines float"]
     for column in range(signature.COLUMNS):
         group, leg = divmod(column, 4)
         lines.append(f"xcol{column:<2} {WORDLINES} pre_n sel{leg} sel_n{leg} bl{column} blb{column} "
-                     f"dl{group} dlb{group} vdda vdd vss keel_column")
-    lines += ["", ".ends keel_die", "", "* four dies on one set of controls"]
-    lines += [f"xdie{number} soft_en main_en clamp pre_n vdd 0 keel_die" for number in range(DIES)]
-    lines += ["", f"* cell nodes as ready rises, {WAKE_SAMPLE}"]
-    for number in range(DIES):
-        lines.append(f".meas tran vdda_{number} find v(xdie{number}.vdda) at={WAKE_SAMPLE}")
-        for row in range(signature.ROWS):
-            for column in range(signature.COLUMNS):
-                node = f"xdie{number}.xcol{column}.xbit{row}"
-                lines.append(f".meas tran q_{number}_{row}_{column} find v({node}.q) at={WAKE_SAMPLE}")
-                lines.append(f".meas tran qb_{number}_{row}_{column} find v({node}.qb) at={WAKE_SAMPLE}")
+                     f"dl{group} dlb{group} vdda vdd 0 keel_column")
+
+    lines += ["", "* only the nodes that the measures read", ".save v(vdda)",
+              ".save " + " ".join(f"v({line})" for line in BITLINES.split()[:16]),
+              ".save " + " ".join(f"v({line})" for line in BITLINES.split()[16:])]
+    for row in range(signature.ROWS):
+        lines.append(".save " + " ".join(f"v(xcol{column}.xbit{row}.{node})"
+                                         for column in range(signature.COLUMNS) for node in ("q", "qb")))
+    lines += ["", f".tran {wake.STEP_NS:g}n {wake.STOP_NS:g}n", "",
+              "* soft-start ramp of VDDA, 10 % to 90 %",
+              ".meas tran ramp_start when v(vdda)='0.1*vdd' rise=1",
+              ".meas tran ramp_end   when v(vdda)='0.9*vdd' rise=1",
+              ".meas tran ramp_ns    param='(ramp_end - ramp_start)*1e9'", "",
+              "* lowest level of every bitline from RELEASE to READY"]
+    lines += [f".meas tran low_{line} min v({line}) from={wake.RELEASE_NS:g}n to={wake.READY_NS:g}n"
+              for line in BITLINES.split()]
+    lines += ["", f"* cell nodes as ready rises, {wake.READY_NS:g} ns",
+              f".meas tran vdda find v(vdda) at={wake.READY_NS:g}n"]
+    for row in range(signature.ROWS):
+        for column in range(signature.COLUMNS):
+            node = f"xcol{column}.xbit{row}"
+            lines.append(f".meas tran q_{row}_{column} find v({node}.q) at={wake.READY_NS:g}n")
+            lines.append(f".meas tran qb_{row}_{column} find v({node}.qb) at={wake.READY_NS:g}n")
     return lines
 
 
@@ -213,7 +236,7 @@ def clock_steps(count):
 # Files
 # ----------------------------------------------------------------------------
 
-FILES = {"benches/dies.spice": dies, "benches/macro.sp": macro_deck, "benches/read.sp": read_deck,
+FILES = {"benches/die.spice": die, "benches/macro.sp": macro_deck, "benches/read.sp": read_deck,
          "benches/standby.sp": standby_deck}
 
 
