@@ -8,10 +8,10 @@ YOSYS      ?= yosys
 LOGIC_DIR  := build/logic
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# A four-die wake takes 5.6 GB, so parallel simulations are counted by memory,
-# 6 GB each after 4 GB for the rest of the machine
+# Parallel simulations are counted by memory, 2.5 GB each after 4 GB for the
+# rest of the machine, because a whole-macro run takes 2.2 GB
 MEMORY_GB  := $(shell awk '/MemTotal/ {print int($$2 / 1048576)}' /proc/meminfo)
-JOBS       := $(shell n=$$(( ($(MEMORY_GB) - 4) / 6 )); c=$$(nproc); [ $$n -lt 1 ] && n=1; [ $$n -gt $$c ] && n=$$c; echo $$n)
+JOBS       := $(shell n=$$(( ($(MEMORY_GB) - 4) * 2 / 5 )); c=$$(nproc); [ $$n -lt 1 ] && n=1; [ $$n -gt $$c ] && n=$$c; echo $$n)
 LOGIC_RTL  := rtl/keel_sequencer.sv rtl/keel_access.sv rtl/keel_logic.sv
 LOGIC_LIB   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
