@@ -26,9 +26,19 @@ leaves the pull-up pair in charge of the offset. The same run then gave
 Each instance of a kit transistor carries its own copies of every model bin,
 about 0.8 MB, so one run of the four-die netlist (about 7,000 devices) takes
 5.6 GB. Three such runs at once beside other simulations on a 24 GB machine
-ended with one of them killed by the kernel. Sign-off in CI therefore runs as many parallel
-simulations as the memory of the machine allows at 6 GB each, after 4 GB for
-the rest (three on a 24 GB machine).
+ended with one of them killed by the kernel.
+
+The signature and flips benches now simulate one die a run
+(benches/die.spice, from benches/generate.py). Die d of the sample with seed
+s is simulated with seed 4 s + d, so the four dies of a sample are fixed, no
+two samples share a die, and the two benches and both wakes of a flips run
+see the same dies. One die run peaks at 1.6 GB, and a sample takes 1.3 to
+1.5 CPU-minutes on the signature bench and 2.4 to 3.0 on the flips bench
+(``signoff sim`` of benches signature and flips, tt_025C_1v80, two samples).
+Sign-off in CI runs as many parallel simulations as the memory of the
+machine allows at 2.5 GB each, after 4 GB for the rest (seven on a 24 GB
+machine). Signatures of the one-die benches are not comparable with those of
+the four-die netlist, because the seeds differ.
 
 3. Sense amplifier offset of 32 mV with a small latch
 =====================================================
@@ -86,18 +96,63 @@ only because no cell was read. Any change of the timing chain is now checked
 on the read and macro benches, which compare dout, before its supply current
 is read.
 
-7. Bitlines float 0.3 V below ground during the wake (open)
-===========================================================
+7. Bitlines floated 0.3 V below ground during the wake
+======================================================
 
 A probe of the macro deck at tt_025C_1v80 showed every bitline at -0.29 V
 from RELEASE until precharge returns in READY. The bitline clamps let go on
 the same edge that drops the cleared wordlines, and the falling wordlines
-couple the now floating bitlines below ground through the pass gates. The
-pass gates then leak slightly during the power-up race, which adds their
-mismatch to the offset of every cell. A fix that delays the clamp release by
-two long-channel inverters in keel_header is drawn up but not yet simulated
-on the flips bench, so it is not in the design. The item stands in
-signoff/pending.
+coupled the now floating bitlines below ground through the pass gates. The
+pass gates then leaked during the power-up race, which added their mismatch
+to the offset of every cell. The signature bench now prints the lowest
+bitline of the four dies between RELEASE and READY (bitline_min_mv), and
+the row bitline_min of signoff/keel.toml holds it at -50 mV or above.
+
+keel_header now drives the bitline clamps from a gate of their own, which
+rises with clamp and falls only after a copy of clamp delayed by two
+long-channel inverters. A delay alone with the minimum-size clamps still
+left the bitlines at -150 mV for a moment, because the clamps could not sink
+the current of 16 falling wordlines. Clamps of 2.5 um hold them, but a wider
+clamp couples more charge into its bitline as its gate falls (-41 mV after
+release). Each clamp therefore has a 0.42 um dummy with drain and source on
+the bitline, driven by the complement of the clamp gate, which takes the
+charge back. On a one-die probe the clamps let go 0.9 ns (ff_n40C_1v98) to
+2.1 ns (ss_105C_1v62) after the wordlines are low, and more than 7 ns
+before the soft start.
+
+The following figures come from ``signoff sim signoff/keel.toml signature
+--corner tt_025C_1v80 --samples 2`` and the macro bench at tt_025C_1v80
+with two samples, before and after the change, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - bitline_min_mv
+     - -336.6, -337.4
+     - -40.2, -40.4
+   * - ones_fraction
+     - 0.500, 0.510
+     - 0.508, 0.509
+   * - mean_hd
+     - 0.512, 0.495
+     - 0.507, 0.523
+   * - wake_ns (macro)
+     - 48.26 to 48.64
+     - 48.39, 48.39
+   * - errors (macro)
+     - 0, 0
+     - 0, 0
+   * - supply_ua (macro)
+     - 166.7
+     - 173.3, 172.4
+
+The wider clamp and the dummy add about 2 fF to every bitline, which is the
+likely cause of the higher supply current. The lowest bitline at the flips
+conditions was -28 to -51 mV, the lowest at 1.98 V and 105 C. The change
+doubled the flip fraction (note 9).
 
 8. Power-up outcome of near-balanced cells follows the time step
 ================================================================
@@ -108,3 +163,44 @@ offset is within the numerical error of the transient. This is the
 noiseless-transient limit of the signature and not a design fault, but it
 means a signature compares only with runs of the same deck and step. The
 macro deck steps at 0.25 ns at most, below the narrowest access pulse.
+
+9. Flip fraction doubled once the bitlines were held (open)
+===========================================================
+
+With the bitlines held near ground through the wake (note 7), the flips
+bench at typical process gave the following flip fractions (``signoff sim``
+of bench flips, two samples at each condition, schematic). The dies are the
+same before and after, die d of sample s being simulated with seed 4 s + d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Before
+     - After
+   * - 1.62 V, -40 C
+     - 0.040, 0.045
+     - 0.032, 0.076
+   * - 1.62 V, 105 C
+     - 0.010, 0.027
+     - 0.016, 0.054
+   * - 1.98 V, -40 C
+     - 0.044, 0.037
+     - 0.100, 0.079
+   * - 1.98 V, 105 C
+     - 0.038, 0.033
+     - 0.065, 0.075
+
+The worst sample, 0.0996 at 1.98 V and -40 C, meets the 0.10 limit with no
+margin. The flipped cells are spread over every row and column of a die,
+with up to 40 of 256 in one die (seed 7). One-die probes of that die at
+19.9 ns, just before the soft start, found the cell nodes 110 to 125 mV and
+VDDA about 100 mV below ground, while the bitlines stay within a few
+millivolts of it. Before the change the nodes followed the bitlines to
+about -0.28 V through the leaking pass gates. The wordlines that fall after
+the pass gates turn off now leave the nodes on their own, and the spread of
+the difference between the two nodes of a cell was 2.2 mV at 1.8 V and
+25 C, 11 to 12 mV with either 1.98 V or -40 C, and 17 mV with both. That
+die flipped 27, 28 and 40 bits at those three conditions. Leaving out the
+dummies (42 bits) or a 1.0/0.3 um pull-down (36 bits) changes little, and
+no remedy has been found yet.

@@ -94,7 +94,7 @@ def header(text, seed, vdd=None, temp=None):
 
 
 def deck(head, netlist):
-    """A one-die wake deck; the same header gives the same deck, so the same draws."""
+    """A one-die wake deck. The same header gives the same deck, so the same draws."""
     return "\n".join([TITLE, head, f'.include "{netlist}"', f'.include "{COLUMN}"',
                       f'.include "{DIE_NETLIST}"', ".end", ""])
 
