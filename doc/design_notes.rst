@@ -140,17 +140,20 @@ with two samples, before and after the change, on the schematic.
      - 0.512, 0.495
      - 0.507, 0.523
    * - wake_ns (macro)
-     - 48.26 to 48.64
+     - 48.40, 48.37
      - 48.39, 48.39
    * - errors (macro)
      - 0, 0
      - 0, 0
    * - supply_ua (macro)
-     - 166.7
+     - 166.7, 166.3
      - 173.3, 172.4
 
-The wider clamp and the dummy add about 2 fF to every bitline, which is the
-likely cause of the higher supply current. The lowest bitline at the flips
+The wider clamp and the dummy add about 2 fF to every bitline (a one-die
+probe of the charge that precharge draws at READY), which costs 6 uA of
+supply current. The read access at ss_105C_1v62 stayed at 2.98 ns, and the
+standby bench at 85 C gave a discharge of 0.77 ns against 0.94 ns and a
+power-down current of 0.53 uA against 0.51 uA. The lowest bitline at the flips
 conditions was -28 to -51 mV, the lowest at 1.98 V and 105 C. The change
 doubled the flip fraction (note 9).
 
