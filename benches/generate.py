@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 from keel import access, macro, signature, wake  # noqa: E402
 
 EDGE_NS = 0.1
-WAKE_SAMPLE = "40n"
 MACRO_PORTS = ("clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 "
                "dout0 dout1 dout2 dout3 ready mode")
 WORDLINES = " ".join(f"wl{row}" for row in range(signature.ROWS))
