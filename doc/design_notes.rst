@@ -153,7 +153,9 @@ The wider clamp and the dummy add about 2 fF to every bitline (a one-die
 probe of the charge that precharge draws at READY), which costs 6 uA of
 supply current. The read access at ss_105C_1v62 stayed at 2.98 ns, and the
 standby bench at 85 C gave a discharge of 0.77 ns against 0.94 ns and a
-power-down current of 0.53 uA against 0.51 uA. The lowest bitline at the flips
+power-down current of 0.53 uA against 0.51 uA. The macro bench at
+ss_105C_1v62 and ff_n40C_1v98, two samples each, gave 0 errors and a wake of
+48.63 to 48.64 ns and 48.26 to 48.29 ns. The lowest bitline at the flips
 conditions was -28 to -51 mV, the lowest at 1.98 V and 105 C. The change
 doubled the flip fraction (note 9).
 
