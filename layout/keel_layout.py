@@ -500,6 +500,7 @@ OUTER = [5.36 - 0.42 * i for i in range(6)]      # distance from the axis
 INNER = [0.42 * i for i in range(7)]
 DIFF_EDGE = OUTER[-1] - CONTACT / 2 - PAD_TO_DIFF
 TAP_HALF = 2.8
+GAP = 0.285     # diffusion edge to the centre of a met1 jumper below or above it
 
 
 class Tracks:
@@ -525,9 +526,10 @@ class Tracks:
 class Stick:
     """One diffusion with its nodes, gates and their wiring, on one side of the axis."""
 
-    def __init__(self, kind, width, nodes, gates, outer, inner, comb=None, centred=False):
+    def __init__(self, kind, width, nodes, gates, outer, inner, comb=None, centred=False, contact=None):
         self.kind, self.width = kind, width
         self.centred = centred
+        self.contact = contact
         self.nodes, self.gates = nodes, gates
         self.outer, self.inner = outer, inner
         self.comb = comb
@@ -579,7 +581,7 @@ class Stick:
             reach = near - POLY_END
             if i in comb:
                 c.box("poly", x(far + POLY_END + 0.17), y_gate - length / 2, x(reach), y_gate + length / 2)
-                if i != comb[len(comb) // 2]:
+                if i != comb[len(comb) // 2 if self.contact is None else self.contact]:
                     continue
             c.box("poly", x(track), y_gate - length / 2, x(reach), y_gate + length / 2)
             c.box("poly", x(track) - 0.165, y_gate - 0.135, x(track) + 0.165, y_gate + 0.135)
@@ -640,10 +642,10 @@ class Slice:
         write_outer_right = {"dlb": o[1], "wen": o[2], "pre_n": o[3], "din": o[4]}
         write_inner = {"dl": i[1], "din_n": i[6], "vdd": i[4], "vss": i[5]}
         write_inner_right = {"dlb": i[1], "vdd": i[4], "vss": i[5]}
-        a_outer = {"lb": o[0], "qb": o[1], "dl": o[2], "la": o[3], "rail": o[4], "sae": o[5]}
-        a_inner = {"tail": i[0], "xa": i[1], "la": i[2], "q": i[3], "vdd": i[4], "vss": i[5], "dout": i[6]}
-        b_outer = {"la": o[0], "q": o[1], "dlb": o[2], "lb": o[3], "rail": o[4], "sae": o[5]}
-        b_inner = {"tail": i[0], "xb": i[1], "lb": i[2], "qb": i[3], "vdd": i[4], "vss": i[5]}
+        a_outer = {"lb": o[5], "q": o[3], "sae": o[2], "dl": o[1]}
+        a_inner = {"tail": i[0], "xa": i[1], "la": i[3], "qb": i[5], "vdd": i[6], "vss": i[6]}
+        b_outer = {"la": o[5], "qb": o[3], "sae": o[2], "dlb": o[1]}
+        b_inner = {"tail": i[0], "xb": i[1], "lb": i[3], "q": i[5], "vdd": i[6], "vss": i[6], "dout": i[3]}
 
         def both(inner, right):
             """Node map for a left stick whose nodes may lie on tracks right of the axis."""
@@ -701,52 +703,61 @@ class Slice:
         for name, node in (("xrs_lb", "lb"), ("xrs_xa", "xa"), ("xrs_xb", "xb")):
             if sense.expect(name, "pfet", [node, "sae", "vdd", "vdd"]) != (w_rs, l_rs):
                 raise SystemExit("keel_layout: the four resets share one drawing and must match")
-        w_pa, l_pa = sense.expect("xna_pa", "pfet", ["q", "la", "vdd", "vdd"])
-        sense.expect("xnb_pa", "pfet", ["qb", "lb", "vdd", "vdd"])
-        w_pb, l_pb = sense.expect("xna_pb", "pfet", ["q", "qb", "vdd", "vdd"])
-        sense.expect("xnb_pb", "pfet", ["qb", "q", "vdd", "vdd"])
+        w_pa, l_pa = sense.expect("xnb_pa", "pfet", ["qb", "lb", "vdd", "vdd"])
+        sense.expect("xna_pa", "pfet", ["q", "la", "vdd", "vdd"])
+        w_pb, l_pb = sense.expect("xnb_pb", "pfet", ["qb", "q", "vdd", "vdd"])
+        sense.expect("xna_pb", "pfet", ["q", "qb", "vdd", "vdd"])
         w_dp, l_dp = fingers(sense, "xdrv_p", "pfet", ["dout", "qb", "vdd", "vdd"], 2)
         w_ln, l_ln = fingers(sense, "xln_a", "nfet", ["la", "lb", "xa", "vss"], 4)
         fingers(sense, "xln_b", "nfet", ["lb", "la", "xb", "vss"], 4)
         w_ip2, l_ip2 = fingers(sense, "xin_a", "nfet", ["xa", "dl", "tail", "vss"], 2)
         fingers(sense, "xin_b", "nfet", ["xb", "dlb", "tail", "vss"], 2)
         w_t, l_t = fingers(sense, "xtail", "nfet", ["tail", "sae", "vss", "vss"], 2)
-        w_nb, l_nb = sense.expect("xna_nb", "nfet", ["q", "qb", "na", "vss"])
-        w_na, l_na = sense.expect("xna_na", "nfet", ["na", "la", "vss", "vss"])
-        sense.expect("xnb_nb", "nfet", ["qb", "q", "nb", "vss"])
-        sense.expect("xnb_na", "nfet", ["nb", "lb", "vss", "vss"])
+        w_nb, l_nb = sense.expect("xnb_nb", "nfet", ["qb", "q", "nb", "vss"])
+        w_na, l_na = sense.expect("xnb_na", "nfet", ["nb", "lb", "vss", "vss"])
+        sense.expect("xna_nb", "nfet", ["q", "qb", "na", "vss"])
+        sense.expect("xna_na", "nfet", ["na", "la", "vss", "vss"])
         w_dn, l_dn = sense.expect("xdrv_n", "nfet", ["dout", "qb", "vss", "vss"])
         sense.check_all_drawn()
         if w_nb != w_na:
             raise SystemExit("keel_layout: a NAND stack is drawn on one diffusion, its devices must be equally wide")
 
-        def pair(kind, width, nodes, gates, comb=None, a_only=False):
+        def pair(kind, width, nodes, gates, comb=None, contact=None):
             """A stick in its a and b forms; b swaps the a and b nets."""
             swap = {"la": "lb", "lb": "la", "xa": "xb", "q": "qb", "qb": "q", "dl": "dlb"}
-            a = Stick(kind, width, nodes, gates, a_outer, a_inner, comb)
-            if a_only:
-                return a, None
+            a = Stick(kind, width, nodes, gates, a_outer, a_inner, comb, contact=contact)
             b = Stick(kind, width, [swap.get(n, n) if n else n for n in nodes],
-                      [(swap.get(n, n), l) for n, l in gates], b_outer, b_inner, swap.get(comb, comb))
+                      [(swap.get(n, n), l) for n, l in gates], b_outer, b_inner, swap.get(comb, comb),
+                      contact=contact)
             return a, b
 
-        sense_p = [
-            pair("p", w_lp, ["vdd", "vdd", "la", "vdd", "vdd"],
-                 [("rail", l_lp), ("lb", l_lp), ("lb", l_lp), ("rail", l_lp)], comb="lb"),
-            pair("p", w_rs, ["la", "vdd", "xa"], [("sae", l_rs), ("sae", l_rs)], comb="sae"),
-            pair("p", w_pa, ["vdd", "q"], [("la", l_pa)]),
-            pair("p", w_pb, ["q", "vdd"], [("qb", l_pb)]),
-            pair("p", w_dp, ["vdd", "dout", "vdd"], [("qb", l_dp), ("qb", l_dp)], comb="qb", a_only=True),
+        # Each side holds the output-latch half gated by the other side's latch
+        # node (xnb on the a side, xna on the b side), so that la and lb each
+        # reach all their gates on one track. The driver sits on the b side
+        # with the qb gates, its NMOS at the foot of the write path.
+        drive_p = Stick("p", w_dp, ["vdd", "dout", "vdd"], [("qb", l_dp), ("qb", l_dp)],
+                        b_outer, b_inner, comb="qb")
+        drive_n = Stick("n", w_dn, ["dout", "vss"], [("qb", l_dn)],
+                        {"qb": b_outer["qb"]}, {"dout": b_inner["dout"], "vss": i[5]})
+        latch_top = [
+            (None, drive_p),
+            pair("p", w_pb, ["qb", "vdd"], [("q", l_pb)]),
         ]
-        sense_n = [
+        latch_p = [
+            pair("p", w_rs, ["la", "vdd", "xa"], [("sae", l_rs), ("sae", l_rs)], comb="sae", contact=0),
+            pair("p", w_lp, ["vdd", "vdd", "la", "vdd", "vdd"],
+                 [("dummy", l_lp), ("lb", l_lp), ("lb", l_lp), ("dummy", l_lp)], comb="lb", contact=0),
+            pair("p", w_pa, ["vdd", "qb"], [("lb", l_pa)]),
+        ]
+        latch_n = [
+            pair("n", w_nb, ["qb", None, "vss"], [("q", l_nb), ("lb", l_na)]),
             pair("n", w_ln, ["xa", "xa", "la", "xa", "la", "xa", "xa"],
-                 [("dummy", l_ln)] + [("lb", l_ln)] * 4 + [("dummy", l_ln)], comb="lb"),
+                 [("dummy", l_ln)] + [("lb", l_ln)] * 4 + [("dummy", l_ln)], comb="lb", contact=-1),
             pair("n", w_ip2, ["tail", "tail", "xa", "tail", "tail"],
                  [("dummy", l_ip2), ("dl", l_ip2), ("dl", l_ip2), ("dummy", l_ip2)], comb="dl"),
-            pair("n", w_t, ["tail", "vss"], [("sae", l_t)]),
-            pair("n", w_nb, ["q", None, "vss"], [("qb", l_nb), ("la", l_na)]),
-            pair("n", w_dn, ["dout", "vss"], [("qb", l_dn)], a_only=True),
+            pair("n", w_t, ["vss", "tail"], [("sae", l_t)]),
         ]
+        write_n.append((None, drive_n))
 
         # rows, top down
         y = -0.6
@@ -763,35 +774,44 @@ class Slice:
             y_jump -= 0.42
             self.jumper(y_jump, net, [-write_outer[net], write_outer_right[net]])
         y_rail = y_jump - 0.42
-        self.rail(y_rail, "vss", "p", [-i[5], i[5]])
+        self.rail(y_rail, "vss", "p", [-i[5], i[5], -o[0], o[0]])
         top_n = y_rail - 0.125 - DIFF_SPACE
         y = self.stack(write_n, top_n)
         self.implant("nsdm", y, top_n)
         y_jump = y - 0.42
-        self.jumper(y_jump, "dl", [-write_outer["dl"], -write_inner["dl"], -a_outer["dl"]])
-        self.jumper(y_jump, "dlb", [write_outer_right["dlb"], write_inner_right["dlb"], b_outer["dlb"]])
+        self.jumper(y_jump, "dl", [-write_outer["dl"], -write_inner["dl"]])
+        self.jumper(y_jump, "dlb", [write_outer_right["dlb"], write_inner_right["dlb"]])
         y_rail = y_jump - WELL_N - 0.3
-        self.rail(y_rail, "vdd", "n", [-i[4], i[4], -a_outer["rail"], b_outer["rail"]])
+        self.rail(y_rail, "vdd", "n", [-i[4], i[4], -i[6], i[6]])
         well_tops.append(y_rail + 0.125 + WELL_P)
         top_p = y_rail - 0.125 - DIFF_SPACE
-        y = self.stack(sense_p, top_p)
+        y = self.stack(latch_top, top_p)
+
+        # q and qb cross the axis above the latch, with vdd between them
+        y -= GAP
+        self.jumper(y, "q", [b_inner["q"], -a_outer["q"]])
+        y -= TRACK_PITCH
+        self.shield(y, "vdd", [-i[6], i[6]], i[6] + 0.16)
+        y -= TRACK_PITCH
+        self.jumper(y, "qb", [-a_inner["qb"], b_outer["qb"]])
+        y = self.stack(latch_p, y - GAP)
         self.implant("psdm", y, top_p)
         well_bottoms.append(y - WELL_P)
-        y_jump = y - WELL_P - 0.3
-        for net, xs in (("q", [-a_inner["q"], b_outer["q"]]),
-                        ("la", [-a_outer["la"], -a_inner["la"], b_outer["la"]]),
-                        ("lb", [-a_outer["lb"], b_inner["lb"], b_outer["lb"]]),
-                        ("qb", [-a_outer["qb"], b_inner["qb"]]),
-                        ("sae", [-a_outer["sae"], b_outer["sae"]])):
-            self.jumper(y_jump, net, xs)
-            y_jump -= 0.42
-        y_rail = y_jump
-        self.rail(y_rail, "vss", "p", [-i[5], i[5], -a_outer["rail"], b_outer["rail"]])
-        top_n = y_rail - 0.125 - DIFF_SPACE
-        y = self.stack(sense_n, top_n)
+
+        # la and lb cross the axis at the well edge, with a vss tap rail between
+        y -= GAP
+        self.jumper(y, "la", [-a_inner["la"], b_outer["la"]])
+        y -= TRACK_PITCH
+        self.shield(y, "vss", [-i[6], i[6]], i[6] + 0.16)
+        y -= TRACK_PITCH
+        self.jumper(y, "lb", [b_inner["lb"], -a_outer["lb"]])
+        top_n = y - GAP
+        y = self.stack(latch_n, top_n)
         self.implant("nsdm", y, top_n)
-        y_rail = y - DIFF_SPACE - 0.125
-        self.rail(y_rail, "vss", "p", [-i[5], i[5], -a_outer["rail"], b_outer["rail"]])
+        y -= GAP
+        self.jumper(y, "sae", [-a_outer["sae"], b_outer["sae"]])
+        y_rail = y - TRACK_PITCH
+        self.rail(y_rail, "vss", "p", [-i[6], i[6], -o[0], o[0]])
         self.bottom = y_rail - 0.4
         for top, bottom in zip(well_tops, well_bottoms):
             c.box("nwell", -self.half, bottom, self.half, top)
@@ -802,7 +822,7 @@ class Slice:
 
         tracks.draw(c)
         self.height = -self.bottom
-        self.label_ports(write_outer, write_inner, write_inner_right, a_outer, a_inner)
+        self.label_ports(write_outer, write_inner, write_inner_right, a_outer, b_inner)
         c.check_ports("keel_rwslice")
 
     def stack(self, rows, top):
@@ -836,18 +856,26 @@ class Slice:
             self.tracks.touch(net, x, y)
         self.rails.append((net, y))
 
+    def shield(self, y, net, xs, reach):
+        """A met1 line of a quiet net between two jumpers, tied to its tracks."""
+        self.c.box("met1", -reach, y - 0.07, reach, y + 0.07)
+        for x in xs:
+            self.c.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+            self.c.via(x, y)
+            self.tracks.touch(net, x, y)
+
     def jumper(self, y, net, xs):
         self.c.box("met1", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
         for x in xs:
             self.c.via(x, y)
             self.tracks.touch(net, x, y)
 
-    def label_ports(self, write_outer, write_inner, write_inner_right, a_outer, a_inner):
+    def label_ports(self, write_outer, write_inner, write_inner_right, a_outer, b_inner):
         spans = self.tracks.spans
         for net, x in (("pre_n", -write_outer["pre_n"]), ("wen", -write_outer["wen"]),
                        ("din", -write_outer["din"]), ("sae", -a_outer["sae"]),
                        ("dl", -write_inner["dl"]), ("dlb", write_inner_right["dlb"]),
-                       ("dout", -a_inner["dout"])):
+                       ("dout", b_inner["dout"])):
             low, high = spans[(net, round(x, 3))]
             self.c.label("met2", net, x, (low + high) / 2)
         for net, y in self.rails[:2]:
