@@ -55,6 +55,7 @@ WELL_N       = 0.34    # n-diffusion to nwell
 STUB         = 0.26    # met1 stub height at an mcon and a via
 TRACK        = 0.26    # met2 track width
 TRACK_PITCH  = 0.42
+THIN         = 0.14    # met1 and met2 minimum width
 
 
 # ----------------------------------------------------------------------------
@@ -503,14 +504,27 @@ TAP_HALF = 2.8
 GAP = 0.285     # diffusion edge to the centre of a met1 jumper below or above it
 
 
+def merged(centres, half):
+    """Via pads around the centres, joined where the gap between two is under the spacing rule."""
+    spans = []
+    for centre in sorted(centres):
+        if spans and centre - half < spans[-1][1] + 0.14:
+            spans[-1][1] = max(spans[-1][1], centre + half)
+        else:
+            spans.append([centre - half, centre + half])
+    return spans
+
+
 class Tracks:
     def __init__(self):
         self.spans = {}
+        self.vias = {}
 
     def touch(self, net, x, y):
         key = (net, round(x, 3))
         low, high = self.spans.get(key, (y, y))
         self.spans[key] = (min(low, y), max(high, y))
+        self.vias.setdefault(key, []).append(y)
 
     def draw(self, c):
         keys = sorted(self.spans)
@@ -520,7 +534,11 @@ class Tracks:
                 low2, high2 = self.spans[(other, x2)]
                 if other != net and abs(x - x2) < TRACK_PITCH - 1e-6 and low < high2 + 0.6 and low2 < high + 0.6:
                     raise SystemExit(f"keel_layout: tracks {net} and {other} collide at x = {x}")
-            c.box("met2", x - TRACK / 2, low - 0.2, x + TRACK / 2, high + 0.2)
+            # minimum width between vias, to keep the coupling of long tracks low
+            if high > low:
+                c.box("met2", x - THIN / 2, low, x + THIN / 2, high)
+            for start, end in merged(self.vias[(net, x)], 0.16):
+                c.box("met2", x - TRACK / 2, start, x + TRACK / 2, end)
 
 
 class Stick:
@@ -643,9 +661,9 @@ class Slice:
         write_inner = {"dl": i[1], "din_n": i[6], "vdd": i[4], "vss": i[5]}
         write_inner_right = {"dlb": i[1], "vdd": i[4], "vss": i[5]}
         a_outer = {"lb": o[5], "q": o[3], "sae": o[2], "dl": o[1]}
-        a_inner = {"tail": i[0], "xa": i[1], "la": i[3], "qb": i[5], "vdd": i[6], "vss": i[6]}
+        a_inner = {"tail": 0, "xa": 0.42, "la": 1.60, "qb": 2.24, "vdd": 2.66, "vss": 2.66}
         b_outer = {"la": o[5], "qb": o[3], "sae": o[2], "dlb": o[1]}
-        b_inner = {"tail": i[0], "xb": i[1], "lb": i[3], "q": i[5], "vdd": i[6], "vss": i[6], "dout": i[3]}
+        b_inner = {"tail": 0, "xb": 0.42, "lb": 1.60, "q": 2.24, "vdd": 2.66, "vss": 2.66, "dout": 1.26}
 
         def both(inner, right):
             """Node map for a left stick whose nodes may lie on tracks right of the axis."""
@@ -782,7 +800,7 @@ class Slice:
         self.jumper(y_jump, "dl", [-write_outer["dl"], -write_inner["dl"]])
         self.jumper(y_jump, "dlb", [write_outer_right["dlb"], write_inner_right["dlb"]])
         y_rail = y_jump - WELL_N - 0.3
-        self.rail(y_rail, "vdd", "n", [-i[4], i[4], -i[6], i[6]])
+        self.rail(y_rail, "vdd", "n", [-i[4], i[4], -a_inner["vdd"], b_inner["vdd"]])
         well_tops.append(y_rail + 0.125 + WELL_P)
         top_p = y_rail - 0.125 - DIFF_SPACE
         y = self.stack(latch_top, top_p)
@@ -791,7 +809,7 @@ class Slice:
         y -= GAP
         self.jumper(y, "q", [b_inner["q"], -a_outer["q"]])
         y -= TRACK_PITCH
-        self.shield(y, "vdd", [-i[6], i[6]], i[6] + 0.16)
+        self.shield(y, "vdd", [-a_inner["vdd"], b_inner["vdd"]], b_inner["vdd"] + 0.16)
         y -= TRACK_PITCH
         self.jumper(y, "qb", [-a_inner["qb"], b_outer["qb"]])
         y = self.stack(latch_p, y - GAP)
@@ -802,7 +820,7 @@ class Slice:
         y -= GAP
         self.jumper(y, "la", [-a_inner["la"], b_outer["la"]])
         y -= TRACK_PITCH
-        self.shield(y, "vss", [-i[6], i[6]], i[6] + 0.16)
+        self.shield(y, "vss", [-a_inner["vss"], b_inner["vss"]], b_inner["vss"] + 0.16)
         y -= TRACK_PITCH
         self.jumper(y, "lb", [b_inner["lb"], -a_outer["lb"]])
         top_n = y - GAP
@@ -811,7 +829,7 @@ class Slice:
         y -= GAP
         self.jumper(y, "sae", [-a_outer["sae"], b_outer["sae"]])
         y_rail = y - TRACK_PITCH
-        self.rail(y_rail, "vss", "p", [-i[6], i[6], -o[0], o[0]])
+        self.rail(y_rail, "vss", "p", [-a_inner["vss"], b_inner["vss"], -o[0], o[0]])
         self.bottom = y_rail - 0.4
         for top, bottom in zip(well_tops, well_bottoms):
             c.box("nwell", -self.half, bottom, self.half, top)
@@ -858,14 +876,16 @@ class Slice:
 
     def shield(self, y, net, xs, reach):
         """A met1 line of a quiet net between two jumpers, tied to its tracks."""
-        self.c.box("met1", -reach, y - 0.07, reach, y + 0.07)
+        self.c.box("met1", -reach, y - THIN / 2, reach, y + THIN / 2)
         for x in xs:
             self.c.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
             self.c.via(x, y)
             self.tracks.touch(net, x, y)
 
     def jumper(self, y, net, xs):
-        self.c.box("met1", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
+        self.c.box("met1", min(xs), y - THIN / 2, max(xs), y + THIN / 2)
+        for start, end in merged(xs, 0.16):
+            self.c.box("met1", start, y - 0.13, end, y + 0.13)
         for x in xs:
             self.c.via(x, y)
             self.tracks.touch(net, x, y)
