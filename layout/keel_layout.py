@@ -579,8 +579,13 @@ class Stick:
                 track = self.inner[net]
                 at = min(max(track, strip[0] + 0.085), strip[1] - 0.085)
                 c.mcon(x(at), y)
-                c.box("met1", x(min(at - 0.145, track - 0.16)), y - STUB / 2,
-                      x(max(at + 0.145, track + 0.16)), y + STUB / 2)
+                pads = sorted([(at - 0.145, at + 0.145), (track - 0.16, track + 0.16)])
+                if pads[1][0] - pads[0][1] < 0.14:
+                    pads = [(pads[0][0], max(pads[0][1], pads[1][1]))]
+                else:
+                    c.box("met1", x(pads[0][1]), y - THIN / 2, x(pads[1][0]), y + THIN / 2)
+                for start, end in pads:
+                    c.box("met1", x(start), y - STUB / 2, x(end), y + STUB / 2)
                 c.via(x(track), y)
                 tracks.touch(net, x(track), y)
             if i < len(self.gates):
