@@ -598,8 +598,6 @@ class Stick:
                 self.dummy(c, x, i, node_y, length, near, far, strip)
                 continue
             track = self.outer[net]
-            if net == "rail":
-                net = "vdd" if self.kind == "p" else "vss"
             y_gate = node_y[i] + CONTACT / 2 + GATE_CONTACT + length / 2
             reach = near - POLY_END
             if i in comb:
@@ -666,6 +664,7 @@ class Slice:
         write_inner = {"dl": i[1], "din_n": i[6], "vdd": i[4], "vss": i[5]}
         write_inner_right = {"dlb": i[1], "vdd": i[4], "vss": i[5]}
         a_outer = {"lb": o[5], "q": o[3], "sae": o[2], "dl": o[1]}
+        # la and lb run over their NMOS, where no track of a moving net is near
         a_inner = {"tail": 0, "xa": 0.42, "la": 1.60, "qb": 2.24, "vdd": 2.66, "vss": 2.66}
         b_outer = {"la": o[5], "qb": o[3], "sae": o[2], "dlb": o[1]}
         b_inner = {"tail": 0, "xb": 0.42, "lb": 1.60, "q": 2.24, "vdd": 2.66, "vss": 2.66, "dout": 1.26}
@@ -821,11 +820,15 @@ class Slice:
         self.implant("psdm", y, top_p)
         well_bottoms.append(y - WELL_P)
 
-        # la and lb cross the axis at the well edge, with a vss tap rail between
+        # la and lb cross the axis at the well edge, with a vss tap between them
+        # The tap implant joins the PMOS implant above, which lies closer than
+        # the implant spacing rule.
+        implant_top = y - IMPLANT
         y -= GAP
         self.jumper(y, "la", [-a_inner["la"], b_outer["la"]])
         y -= TRACK_PITCH
         self.shield(y, "vss", [-a_inner["vss"], b_inner["vss"]], b_inner["vss"] + 0.16)
+        self.tap_row(y, 1.0, implant_top)
         y -= TRACK_PITCH
         self.jumper(y, "lb", [b_inner["lb"], -a_outer["lb"]])
         top_n = y - GAP
@@ -886,6 +889,19 @@ class Slice:
             self.c.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
             self.c.via(x, y)
             self.tracks.touch(net, x, y)
+
+    def tap_row(self, y, half, implant_top):
+        """A short substrate tap under a vss line, contacted up to met1."""
+        c = self.c
+        c.box("tap", -half, y - 0.125, half, y + 0.125)
+        c.box("psdm", -half - IMPLANT, y - 0.25, half + IMPLANT, implant_top)
+        c.box("li", -half + 0.04, y - 0.085, half - 0.04, y + 0.085)
+        c.box("met1", -half + 0.04, y - 0.13, half - 0.04, y + 0.13)
+        count = int((2 * half - 0.6) / 0.36) + 1
+        for k in range(count):
+            x = -half + 0.3 + k * (2 * half - 0.6) / (count - 1)
+            c.licon(x, y)
+            c.mcon(x, y)
 
     def jumper(self, y, net, xs):
         self.c.box("met1", min(xs), y - THIN / 2, max(xs), y + THIN / 2)

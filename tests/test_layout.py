@@ -76,3 +76,10 @@ def test_shipped_blocks_draw_with_matching_ports():
     column = keel_layout.Column(layout, bitcell)
     rwslice = keel_layout.Slice(layout, column.width)
     assert rwslice.width == pytest.approx(4 * column.width)
+
+
+def test_via_pads_join_only_below_spacing():
+    pads = keel_layout.merged([2.0, 0.0, 0.4], 0.16)
+    assert pads == [[-0.16, pytest.approx(0.56)], [pytest.approx(1.84), pytest.approx(2.16)]]
+    apart = keel_layout.merged([0.0, 0.5], 0.16)
+    assert len(apart) == 2
