@@ -133,3 +133,9 @@ def test_via_on_the_wrong_leg_fails(drawn):
     with pytest.raises(SystemExit, match="shorted|wl3_2"):
         keel_wltile.check_straps(layout, tile, column)
     layout.delete_cell(tile.cell_index())
+
+def test_via_pads_join_only_below_spacing():
+    pads = keel_layout.merged([2.0, 0.0, 0.4], 0.16)
+    assert pads == [[-0.16, pytest.approx(0.56)], [pytest.approx(1.84), pytest.approx(2.16)]]
+    apart = keel_layout.merged([0.0, 0.5], 0.16)
+    assert len(apart) == 2
