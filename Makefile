@@ -35,7 +35,7 @@ LOGIC_YOSYS = \
 	write_json $(LOGIC_DIR)/keel_logic.json; \
 	write_verilog -noattr -noexpr $(LOGIC_DIR)/keel_logic.v
 
-.PHONY: all deps logic logic-bench benches layout layout-png wake test clean check-pdk
+.PHONY: all deps logic logic-bench benches layout layout-png wake test crossings clean check-pdk
 
 # ----------------------------------------------------------------------------
 # Everything from source
@@ -108,6 +108,28 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings of the specification's ranges, outside CI
+# ----------------------------------------------------------------------------
+# Each block's shortest bench at ss, -40 C, 1.62 V and at ff, 105 C, 1.62 V.
+# The results go under build/signoff/crossing_*, and doc/crossings.rst
+# records them.
+
+COLD := --corner ss_105C_1v62 --at temp=-40
+HOT  := --corner ff_n40C_1v98 --at temp=105 --at vdd=1.62
+
+crossings: all
+	status=0; \
+	for point in cold hot; do \
+		if [ $$point = cold ]; then where="$(COLD)"; else where="$(HOT)"; fi; \
+		signoff sim -j $(JOBS) signoff/keel_core.toml column $$where --samples 2 --out build/signoff/crossing_column_$$point || status=1; \
+		for bench in standby read; do \
+			signoff sim -j $(JOBS) signoff/keel.toml $$bench $$where --out build/signoff/crossing_$${bench}_$$point || status=1; \
+		done; \
+		signoff sim -j $(JOBS) signoff/keel.toml signature $$where --samples 2 --out build/signoff/crossing_signature_$$point || status=1; \
+		signoff sim -j $(JOBS) signoff/keel.toml sense $$where --samples 20 --out build/signoff/crossing_sense_$$point || status=1; \
+	done; exit $$status
 
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
