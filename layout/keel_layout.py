@@ -232,8 +232,14 @@ class Canvas:
 # The cell is mirror-symmetric about x = 0, with q on the left and qb on the
 # right. The cross-coupled nets cannot both cross the axis on one layer, so
 # each crosses on li over the other inverter's gate poly, q at y1 and qb at
-# y2. The nwell edge lies halfway between y1 and y2, so that both crossings
-# see the same spacings to the rails and diffusions.
+# y2.
+#
+# The nwell edge steps at the axis. It sits at its highest on the q half and
+# at its lowest on the qb half, so that the crossings, which lie on opposite
+# sides of a level edge, share their fringe between the well (vdda) and the
+# substrate (vss) alike. A level edge gives q some 30 aF more to vss and qb
+# some 36 aF more to vdda, which the vdda ramp at each wake turns into a
+# skew of the power-up value toward q = 0.
 #
 # Abutted columns sit on different local wordlines, so the met1 wordline stops
 # short of the cell sides. A via on the axis lifts it to a met2 landing long
@@ -281,11 +287,13 @@ class Bitcell:
         self.n_top = self.y_n + w_pd
         self.y1 = self.n_top + PAD_TO_DIFF + CONTACT / 2
         self.y2 = self.y1 + 0.42
-        self.y_well = (self.y1 + self.y2) / 2
+        self.y_mid = (self.y1 + self.y2) / 2
         self.p_bot = self.y2 + CONTACT / 2 + PAD_TO_DIFF
         self.p_top = self.p_bot + w_pu
         self.p_row = self.p_bot + w_pu / 2
         self.height = round(self.p_top + DIFF_SPACE + 0.125, 3)
+        self.well_q = self.p_bot - WELL_P
+        self.well_qb = self.n_top + WELL_N
 
         # wordline landing between the vss via at y = 0 and the fork's join;
         # straps are the via2 centres that the array's met3 tracks may use
@@ -320,7 +328,8 @@ class Bitcell:
         x_p = xq + CONTACT / 2 + DIFF_END
         c.box("diff", -x_p, p_bot, x_p, p_top)
         c.box("psdm", -x_p - IMPLANT, p_bot - IMPLANT, x_p + IMPLANT, h - 0.25)
-        c.box("nwell", -half, self.y_well, half, h + 0.305)
+        c.box("nwell", -half, self.well_q, 0, h + 0.305)
+        c.box("nwell", 0, self.well_qb, half, h + 0.305)
         c.tap(0, 0, "p")
         c.tap(0, h, "n")
 
@@ -370,7 +379,7 @@ class Bitcell:
             c.licon(0, y)
         c.licon(0, self.p_row)
         vdda_bottom = self.p_row - 0.165
-        c.box("li", -0.085, -0.085, 0.085, 2 * self.y_well - vdda_bottom)
+        c.box("li", -0.085, -0.085, 0.085, 2 * self.y_mid - vdda_bottom)
         c.box("li", -0.085, vdda_bottom, 0.085, h + 0.085)
         c.mcon(0, 0)
         c.mcon(0, h)
