@@ -80,13 +80,51 @@ and reads until ready is set.
 2.2 Access cycles
 -----------------
 
-A read starts at the rising edge of clk. keel_timing releases precharge,
-raises the selected wordline and column leg, and fires sense enable two
-long-channel stages later. The wordline and the leg fall at sense enable, so
-the bitline swing stays well short of the rail. The StrongARM latch sets a
-NAND latch that holds dout until the next read. A write opens the wordline for
-a pulse from a later tap while the write driver pulls one data line of each
-group to ground. Sense enable never fires in a write.
+A read starts at the rising edge of clk. keel_timing releases precharge and
+raises col_en, which opens the mux legs of the selected column select and,
+through the same column decoder, the local wordline of the addressed row and
+select. Each row has four local wordlines, one a select, so an access opens
+only the four cells of its word and the other bitlines of the row stay
+precharged. Sense enable fires one fast inverter after the read window's end
+tap, the wordline and the legs fall with that tap, and precharge returns
+after the sense pulse. The StrongARM latch sets a NAND latch that holds dout
+until the next read. A write opens the wordline and the legs for a pulse from
+a later tap while the write driver pulls one data line of each group to
+ground. Sense enable never fires in a write.
+
+2.3 Physical
+------------
+
+The bit column and the read-write slice are drawn with klayout.db
+(layout/keel_layout.py) under the logic rules, and every bench simulates
+their extraction. The table below gives their sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Contents
+   * - keel_bitcell
+     - 2.790
+     - 3.575
+     - six transistors, mirror-symmetric about the vertical axis
+   * - keel_column
+     - 2.790
+     - 62.690
+     - 16 cells in mirrored pairs, precharge and mux leg at the foot
+   * - keel_rwslice
+     - 11.160
+     - 33.160
+     - data-line precharge, write driver, StrongARM sense amplifier and
+       output latch, four column pitches wide
+
+The cell's wordline stops inside the column and lands on met2 on the cell's
+axis, where one of the four met3 wordline tracks of its row drops a via
+(layout/keel_wltile.py draws four columns with their tracks). The cells'
+n-well is on VDDA and the precharge and mux devices sit in a separate n-well
+on VDD.
 
 3. Characteristics
 ==================
