@@ -169,6 +169,24 @@ def cell_conditions(array):
     return lines
 
 
+def access_path(supply):
+    """Logic, timing, decode and array with the header held on, their loads and the clock."""
+    return ["xlogic clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3",
+            "+ soft_unused main_unused clamp_unused clear_unused ready mode rd wr row0 row1 row2 row3 col0 col1",
+            f"+ dq0 dq1 dq2 dq3 {supply['logic']} 0 keel_logic",
+            f"xtiming clk rd wr ready pre_n col_en sae wen {supply['timing']} 0 keel_timing",
+            f"xdecode row0 row1 row2 row3 col0 col1 col_en low {WORDLINES} {SELECTS} {supply['decode']} 0 keel_predecoder",
+            f"xarray {WORDLINES} pre_n {SELECTS} wen sae dq0 dq1 dq2 dq3 dout0 dout1 dout2 dout3 "
+            f"high high low vdda {supply['array']} 0 keel_array",
+            "", "* held levels through kit buffers",
+            "xbhigh vddb 0 0 vddb vddb high sky130_fd_sc_hd__buf_2",
+            "xblow  0    0 0 vddb vddb low  sky130_fd_sc_hd__buf_2", "",
+            "* loads of the unused logic outputs",
+            *(f"c{name} {name} 0 5f" for name in ("soft_unused", "main_unused", "clamp_unused", "clear_unused", "mode")),
+            "", "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), "",
+            "* clock, 100 MHz with 100 ps edges", *clock(), ""]
+
+
 def read_deck():
     reads = [macro.Access(edge, False, word) for edge, word in zip(access.READ_EDGES, READ_WORDS * 2)]
     steps = macro.levels(reads, wake_drop=False, func=False)
@@ -182,20 +200,7 @@ def read_deck():
               "vsupply vdd   0 {vdd}",
               "vbench  vddb  0 {vdd}", "",
               "* logic, timing, decode and array; the sequencer wakes, the header is held on",
-              "xlogic clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3",
-              "+ soft_unused main_unused clamp_unused clear_unused ready mode rd wr row0 row1 row2 row3 col0 col1",
-              "+ dq0 dq1 dq2 dq3 vdd 0 keel_logic",
-              "xtiming clk rd wr ready pre_n col_en sae wen vdd 0 keel_timing",
-              f"xdecode row0 row1 row2 row3 col0 col1 col_en low {WORDLINES} {SELECTS} vdd 0 keel_predecoder",
-              f"xarray {WORDLINES} pre_n {SELECTS} wen sae dq0 dq1 dq2 dq3 dout0 dout1 dout2 dout3 "
-              "high high low vdda vdd 0 keel_array",
-              "", "* held levels through kit buffers",
-              "xbhigh vddb 0 0 vddb vddb high sky130_fd_sc_hd__buf_2",
-              "xblow  0    0 0 vddb vddb low  sky130_fd_sc_hd__buf_2", "",
-              "* loads of the unused logic outputs",
-              *(f"c{name} {name} 0 5f" for name in ("soft_unused", "main_unused", "clamp_unused", "clear_unused", "mode")),
-              "", "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), "",
-              "* clock, 100 MHz with 100 ps edges", *clock(), "",
+              *access_path({name: "vdd" for name in ENERGY_SUPPLIES}),
               "* inputs", *inputs(steps), "", "* cells"]
     lines += cell_conditions("xarray")
     lines += ["", f".tran 0.5n {stop:g}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -236,20 +241,7 @@ def energy_deck():
               "* one supply a block",
               *(f"v{name:<7} vdd_{name:<7} 0 {{vdd}}" for name in ENERGY_SUPPLIES),
               "vbench   vddb   0 {vdd}", "",
-              "xlogic clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3",
-              "+ soft_unused main_unused clamp_unused clear_unused ready mode rd wr row0 row1 row2 row3 col0 col1",
-              "+ dq0 dq1 dq2 dq3 vdd_logic 0 keel_logic",
-              "xtiming clk rd wr ready pre_n col_en sae wen vdd_timing 0 keel_timing",
-              f"xdecode row0 row1 row2 row3 col0 col1 col_en low {WORDLINES} {SELECTS} vdd_decode 0 keel_predecoder",
-              f"xarray {WORDLINES} pre_n {SELECTS} wen sae dq0 dq1 dq2 dq3 dout0 dout1 dout2 dout3 "
-              "high high low vdda vdd_array 0 keel_array",
-              "", "* held levels through kit buffers",
-              "xbhigh vddb 0 0 vddb vddb high sky130_fd_sc_hd__buf_2",
-              "xblow  0    0 0 vddb vddb low  sky130_fd_sc_hd__buf_2", "",
-              "* loads of the unused logic outputs",
-              *(f"c{name} {name} 0 5f" for name in ("soft_unused", "main_unused", "clamp_unused", "clear_unused", "mode")),
-              "", "* dout loads", *(f"cdout{bit} dout{bit} 0 10f" for bit in range(4)), "",
-              "* clock, 100 MHz with 100 ps edges", *clock(), "",
+              *access_path({name: f"vdd_{name}" for name in ENERGY_SUPPLIES}),
               "* inputs", *inputs(steps), "", "* cells"]
     lines += cell_conditions("xarray")
     lines += ["", f".tran 0.25n {stop:g}n", ""]

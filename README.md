@@ -2,7 +2,9 @@
 
 KEEL is a 16 x 16 SRAM hard macro in SKY130 for the secure-boot block of an accelerator. Its six-transistor cells are clamped to ground in power-down, so at every wake each cell settles from its own device mismatch, and the array yields a 256-bit power-up signature for device authentication (the memory-in-logic PUF of "MeLPUF: Memory-in-Logic PUF Structures for Low-Overhead IC Authentication"). Once the host has read the signature and set functional mode, the same array serves as 64 words of 4 bits.
 
-Every analog block is a hand-written ngspice subcircuit on sky130_fd_pr__nfet_01v8 and pfet_01v8. The sequencer and the input registers are SystemVerilog, synthesised to sky130_fd_sc_hd and simulated at transistor level with the array.
+Every analog block is a hand-written ngspice subcircuit on sky130_fd_pr__nfet_01v8 and pfet_01v8. The bit column and the read-write slice are drawn with klayout.db (layout/keel_layout.py), pass DRC and LVS, and every bench simulates their extraction. The header, predecoder and timing stay schematics with estimated wire loads. The sequencer and the input registers are SystemVerilog, synthesised to sky130_fd_sc_hd and simulated at transistor level with the array.
+
+Each row of the array has four local wordlines, one a column select, so an access opens only the four cells of its word.
 
 ## 1. Block diagram
 
@@ -14,16 +16,17 @@ The block diagram below shows the signal flow.
  +-v-----------------+     +-----------v-----------+     +-------------+
  | keel_sequencer    |     | keel_access registers |---->| keel_timing |
  +--+------+------+--+     +---+-----------+-------+     +--+----------+
-    |soft  |main  |clamp,clear |row, col   |din, rd, wr     |pre_n wl_en col_en sae wen
- +--v------v------v--+     +---v-----------+---+            |
- | keel_header       |     | keel_predecoder   |            |
- | + node clamps     |     +--------+----------+            |
- +--------+----------+              | wl[15:0], sel[3:0]    |
-          | vdda                    |                       |
- +--------v-------------------------v-----------------------v----------+
- | 16 x keel_column: 16 keel_bitcell, keel_precharge, keel_muxleg      |
- | 4 x keel_rwslice: keel_precharge (data lines), keel_writedriver,    |
- |                   keel_sense with output latch                      |
+    |soft  |main  |clamp,clear |row, col   |din, rd, wr     |pre_n col_en sae wen
+    |      |      |            +---v-------------------+    |
+    |      |      |            | keel_predecoder       |<---+ col_en
+    |      |      |            +---+-------------------+    |
+    |      |      |                | wl[15:0][3:0], sel[3:0]|
+ +--v------v------v--------------- v -----------------------v----------+
+ | keel_array: keel_header with node clamps,                           |
+ | 16 x keel_column (drawn): 16 keel_bitcell, keel_precharge,          |
+ |                           keel_muxleg                               |
+ | 4 x keel_rwslice (drawn): keel_precharge (data lines),              |
+ |      keel_writedriver, keel_sense with output latch                 |
  +-----------------------------------------+---------------------------+
                                            | dout[3:0]      ready mode
 ```
