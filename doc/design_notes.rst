@@ -243,7 +243,10 @@ read bench at ss_105C_1v62 showed why. An unselected bitline falls at about
 still took 0.5 ns more to bring the wordline down through the window gate,
 the wl_en driver, the final NAND and the wordline driver, so every bitline
 of the row still swung fully. No detector can end a read faster than that
-decode path, so the replica was taken out.
+decode path, so the replica was taken out. The replica was simulated after a
+reading of its cases by its designer only, with no second reader. The local
+wordlines that followed (note 11) were read by a reviewer with no part in
+them, and the findings are K1 to K8 of doc/design_review.rst.
 
 10. ngspice misconnects subcircuits of 100 ports or more
 ========================================================
