@@ -329,4 +329,8 @@ the difference between the two nodes of a cell was 2.2 mV at 1.8 V and
 die flipped 27, 28 and 40 bits at those three conditions. Leaving out the
 dummies (42 bits) or a 1.0/0.3 um pull-down (36 bits) changes little, and
 no remedy has been found yet, so the delayed clamp release was taken back
-(note 7).
+(note 7). A lever not yet tried follows from the charge that the falling
+wordline injects into each cell node: a slow fall of the wordlines at
+RELEASE alone (a weak pull-up on clear_n) would send more of the pass
+gates' channel charge to the clamped bitlines, with the bitline clamps let
+go after that slower fall.
