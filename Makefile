@@ -99,7 +99,7 @@ benches: deps
 # Main job and tests
 # ----------------------------------------------------------------------------
 
-wake: deps
+wake: deps layout
 	rm -rf build/signoff/wake
 	signoff sim signoff/keel.toml signature --corner tt_025C_1v80 --samples 2 --out build/signoff/wake
 	$(PYTHON) -m keel.signature build/signoff/wake/spec/signature/*/signature.txt

@@ -54,30 +54,36 @@ Bit b of word A is the cell in row A[5:2] and column 4b + A[1:0]. The signature 
 
 ## 3. Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and names the run that made it. The runs are `signoff sim signoff/keel.toml BENCH --corner CORNER` (with `--samples 2` where the row has samples) made while designing, with the same decks and configuration that CI runs in `signoff run`. CI reprints every row at its corners in build/signoff/keel/spec/table.md.
+The figures below come from the clean-clone run of `bash .ci/run` described in section 5, which reprints every row at its corners in build/signoff/keel/spec/table.md and build/signoff/keel_core/spec/table.md. In every bench the bit column and the read-write slice are their extracted layout (capacitance only), and the header, predecoder and timing are schematics with estimated wire loads. signoff's tables call such a run "on the schematic" because part of it is schematic.
 
-| Row | Limit | Figure | Run |
-|-----|-------|--------|-----|
-| read_access | at most 4.0 ns | 1.99 (tt), 2.98 (ss), 1.34 (ff), 2.94 (sf), 1.74 ns (fs) | bench read at each corner |
-| wake_time | at most 60 ns | 48.26 to 48.64 ns over the five corners | bench macro, two samples at each corner |
-| ones_fraction | 0.42 to 0.58 | 0.504 and 0.512 | bench signature, two samples |
-| hamming_distance | 0.45 to 0.55 | 0.493 and 0.492 | bench signature, two samples |
-| flip_fraction | at most 0.10 | 0.006 to 0.070 over the four conditions | bench flips, two samples at each condition |
-| supply_current | at most 120 uA | 166.7 uA, not met | bench macro, tt_025C_1v80, two samples |
-| sense_margin | at least 0 mV | 978 mV worst of 20 samples | bench sense, ss_105C_1v62, 20 samples |
-| sense_swing | at least 60 mV | 976 mV smallest of 20 samples | bench sense, ss_105C_1v62, 20 samples |
-| sense_offset_sigma | at most 10 mV | 5.31 mV over 20 samples | bench sense, ss_105C_1v62, 20 samples |
-| function_typical | 0 errors | 0 in both samples | bench macro, tt_025C_1v80 |
-| function_corners | 0 errors | 0 in both samples at all five corners | bench macro at each corner |
-| powerdown_current (stretch) | at most 1 uA | 0.51 uA at 85 C | bench standby, tt_025C_1v80 |
-| logic_bench, logic_reset | 0 | 0 and 0 | bench logic |
-| model_agreement, flow rows, thermal_flip_rate | | not built yet | |
+| Row | Limit | Worst figure | Where | Margin |
+|-----|-------|--------------|-------|--------|
+| read_access | at most 4.0 ns | 3.108 ns | ss_105C_1v62 (1.436 ns at ff, 2.097 ns at tt) | 0.89 ns |
+| wake_time | at most 60 ns | 48.63 ns | ss_105C_1v62, two samples at each corner | 11.4 ns |
+| ones_fraction | 0.42 to 0.58 | 0.465 (0.479 in the other sample) | tt_025C_1v80 | 0.045 |
+| hamming_distance | 0.45 to 0.55 | 0.482 (0.490) | tt_025C_1v80 | 0.032 |
+| flip_fraction | at most 0.10 | 0.036 | 1.98 V, -40 C (0.018 to 0.036 over the four conditions) | 0.064 |
+| supply_current | at most 120 uA | 160.0 uA, not met | tt_025C_1v80 | -40 uA |
+| sense_margin | at least 0 mV | 217 mV | ss_105C_1v62, 20 samples | 217 mV |
+| sense_swing (own row) | at least 60 mV | 213 mV | ss_105C_1v62, 20 samples | 153 mV |
+| sense_offset_sigma (own row) | at most 10 mV | 6.70 mV | ss_105C_1v62, 20 samples | 3.3 mV |
+| bitline_min (own row) | at least -50 mV | -329 mV, not met | tt_025C_1v80 | -279 mV |
+| function_typical, function_corners | 0 errors | 0 in both samples at all five corners | | |
+| column_function (drawn core alone) | 0 errors | 0 in both samples at all five corners | signoff/keel_core.toml | |
+| cell_symmetry (own row) | at most 2 % | 0.73 % | extracted column | 1.27 % |
+| powerdown_current (stretch) | at most 1 uA | 0.69 uA | tt, 85 C | 0.31 uA |
+| logic_bench, logic_reset | 0 | 0 and 0 | | |
+| model_agreement, flow rows, thermal_flip_rate | | not built yet | | |
 
-The clamps discharge VDDA and the cell nodes below 50 mV within 0.94 ns of the clamp edge (bench standby, tt_025C_1v80 at 85 C). The supply current at the other corners is 139 to 201 uA (bench macro); the limit applies at typical.
+The clamps discharge VDDA and one cell of every column select below 50 mV within 1.36 ns of the clamp edge (bench standby, tt, 85 C). The supply current at the other corners is 134 (sf) to 196 uA (fs); the limit applies at typical. The supply row is missed after four recorded attempts (doc/design_notes.rst, notes 5, 9 and 11), and the bitline row after one (notes 7 and 12). Both stand in signoff/pending. The design targets of the read (3.4 ns at its slowest point), the wake (51 ns) and the flip fraction (5 %) are met; the cold read at ss, -40 C, 1.62 V is recorded in doc/crossings.rst.
+
+DRC (KLayout and Magic) is clean and LVS matches for both drawn cells, whose sizes are 2.79 x 62.69 um (column) and 11.16 x 33.16 um (slice). The picture below shows the column, turned to lie flat.
+
+![keel_column](doc/keel_column.png)
 
 ## 4. Use
 
-Two commands do all the set-up on a fresh machine that has the tools below. The first simulates a wake of four dies at typical and prints their 256-bit signatures with their ones fractions. The second builds everything from source and runs the tests, which end with `signoff run` on each configuration in signoff/.
+Two commands do all the set-up on a fresh machine that has the tools below. The first simulates a wake of four dies at typical, one die a run, and prints their 256-bit signatures with their ones fractions. The second builds everything from source and runs the tests, which end with `signoff run` on each configuration in signoff/.
 
 ```
 make wake
@@ -91,25 +97,28 @@ The project needs these tools, which are not Python packages:
 | signoff | The project's sign-off (`signoff help`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss stands in signoff/pending. |
 | ngspice 45 | Every bench |
 | Yosys with read_slang, Icarus Verilog | Synthesis and the logic benches |
+| KLayout, Magic and Netgen | Layout drawing (klayout.db), DRC, LVS and extraction through signoff |
 | sky130A kit under $PDK_ROOT | Device models and standard cells |
 
-Python packages are pinned in requirements.txt (numpy, scipy, pytest), and `make` installs them.
+Python packages are pinned in requirements.txt (numpy, scipy, pytest, klayout), and `make` installs them. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
 
 ## 5. CPU time
 
-Each bench run is one ngspice process on one thread. The table gives the CPU minutes of one run, read from the ngspice logs of the runs above, which shared the machine with up to eight other simulations, and the targets of the plan. The macro bench is over its target, because its pattern (64 signature reads, 16 writes and 16 reads, two wakes) is already the shortest that the function rows allow, and its time step is held at 0.25 ns so that no access pulse is stepped over. The sense bench is two ngspice runs a sample. It solves the operating point of the whole read path once, for its two reads, which takes about 20 s of its run. Its trim search runs on slice 0 and its data lines alone (benches/sense_trim.sp), whose transistors are given the threshold shifts that the read netlist drew, and benches/sense.py compares the shifts of both netlists before it uses the offset.
+Each simulation is one ngspice process on one thread with device bypass. The table gives the CPU minutes and the peak memory of one run in the clean-clone run of commit 8d294b0 (`bash .ci/run` with an empty HOME, 8 cores, 24 GB, six simulations side by side), read from the run folders and the benches' own resource lines, beside the targets of the plan. The wake benches simulate one die a run, four runs a sample, with the seeds 4 s to 4 s + 3 of sample s, and the flips bench uses the same seeds at both of its wakes. The sense bench reads through the whole read path once and runs its trim search on slice 0 and its data lines alone, with the threshold shifts that the read netlist drew carried over and compared. The macro bench saves only the nodes that its measures read, and device bypass cut it from 15.8 to 9.5 CPU minutes at tt_025C_1v80 with its figures moving by 0.04 %. It stays over its target, most at ff_n40C_1v98 and sf_n40C_1v62, with its 1,100 ns pattern, the shortest that the function rows allow.
 
-| Bench | Runs in CI | CPU minutes per run | Target |
-|-------|------------|---------------------|--------|
-| read | 5 corners | 1.6 to 2.5 | 1 |
-| macro | 2 samples at 5 corners | 10 (ss) to 20 (ff) | 8 |
-| signature | 2 samples | 1.6 | 2 |
-| flips | 2 samples at 4 conditions | 2.5 to 3 (two wakes) | 5 |
-| sense | 20 samples | 0.86 | 0.5 |
-| standby | 1 | 1.0 | 1 |
-| logic | 1 | below 0.1 | 10 |
+| Bench | Runs in CI | CPU minutes per run | Peak memory | Target |
+|-------|------------|---------------------|-------------|--------|
+| read | 5 corners | 2.0 (tt, ss, fs) to 6.3 (sf) | 2.7 GB | 2 |
+| macro | 2 samples at 5 corners | 9.4 (ss, fs) to 19.5 (ff) | 2.7 GB | 8 |
+| signature | 2 samples | 1.3 | 1.9 GB | 2 |
+| flips | 2 samples at 4 conditions | 2.7 to 3.0 | 1.9 GB | 3 |
+| sense | 20 samples | 0.9 | 2.4 GB | 1 |
+| standby | 1 | 0.9 | 2.7 GB | 2 |
+| column (keel_core) | 2 samples at 5 corners | 0.3 to 0.4 | 0.7 GB | 0.5 |
+| logic | 1 | below 0.1 | | 10 |
+| fault timing_long_stage | read at 5 corners, with and without the patch | about 17 | 2.7 GB | 15 for all faults |
 
-A four-die wake takes 5.6 GB of memory, so `make test` runs as many simulations side by side as the memory of the machine allows at 6 GB each, after 4 GB for the rest (three on a 24 GB machine). A full `make test` of this revision in a fresh clone with an empty HOME (`bash .ci/run`, 8 cores, 24 GB) took 85 minutes of wall time and ended SIGNOFF OPEN, within the 120-minute limit of CI and over its 30-minute aim.
+The whole run took about 210 CPU minutes against the budget of 180, of which the macro bench took 129. `make test` runs as many simulations side by side as the memory allows at 2.75 GB each after 4 GB for the rest of the machine (six on 23 GB), and the clean-clone run took 38.5 minutes of wall time. On a two-core machine the same load would take about 105 minutes, close to the 120-minute limit of CI, so the macro bench is the next one to cut.
 
 ## 6. Open items
 
