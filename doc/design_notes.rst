@@ -334,3 +334,15 @@ wordline injects into each cell node: a slow fall of the wordlines at
 RELEASE alone (a weak pull-up on clear_n) would send more of the pass
 gates' channel charge to the clamped bitlines, with the bitline clamps let
 go after that slower fall.
+
+13. A planted timing fault that stopped the read instead of slowing it
+======================================================================
+
+The first version of the planted fault timing_long_stage gave one stage of
+the read pulse a 1.5 um channel. At ss_105C_1v62 the read then took 4.64 ns,
+but at sf_n40C_1v62 the stage's falling edge had not recovered by the next
+clock edge, no window opened and dout never changed, so the read bench gave
+no figure there and signoff counted the fault as not caught (first
+clean-clone run of ``bash .ci/run``). With a 1.3 um channel every corner still
+reads, at 4.13 ns at ss_105C_1v62 and 3.88 ns at sf_n40C_1v62 (``signoff sim``
+of bench read on a patched copy), so the fault is caught by read_access.
