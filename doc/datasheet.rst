@@ -129,8 +129,10 @@ on VDD.
 3. Characteristics
 ==================
 
-The table below gives the figures measured so far. Every figure comes from
-the schematic (no layout is drawn yet) and names the run that made it.
+The table below gives the figures of the clean-clone run of ``bash .ci/run``
+at commit 8d294b0 (``signoff run`` of signoff/keel.toml and
+signoff/keel_core.toml). Every figure comes from the extracted column and
+slice with the schematic header, predecoder and timing.
 
 .. list-table::
    :header-rows: 1
@@ -142,74 +144,95 @@ the schematic (no layout is drawn yet) and names the run that made it.
      - Run
    * - Read access, clk to dout
      - ss_105C_1v62, 10 fF
-     - 2.98 ns
+     - 3.11 ns
      - 4.0 ns
-     - signoff sim, bench read
+     - bench read
    * - Read access, clk to dout
      - tt_025C_1v80, 10 fF
-     - 1.99 ns
+     - 2.10 ns
      - 4.0 ns
-     - signoff sim, bench read
+     - bench read
    * - Read access, clk to dout
      - ff, sf and fs corners, 10 fF
-     - 1.34, 2.94 and 1.74 ns
+     - 1.44, 2.98 and 1.85 ns
      - 4.0 ns
-     - signoff sim, bench read
-   * - Sense margin, swing less offset
-     - ss_105C_1v62, 20 samples
-     - 978 mV worst
-     - 0 mV
-     - signoff sim, bench sense
-   * - Read swing at sense enable, smaller of the two reads
-     - ss_105C_1v62, 20 samples
-     - 976 mV smallest
-     - 60 mV
-     - signoff sim, bench sense
+     - bench read
    * - Wake request to ready
      - all five corners, two samples
-     - 48.26 to 48.64 ns
+     - 48.27 to 48.63 ns
      - 60 ns
-     - signoff sim, bench macro
+     - bench macro
+   * - Function, wake, signature read, pattern
+     - all five corners, two samples
+     - 0 errors
+     - 0
+     - bench macro
+   * - Function of the drawn core alone
+     - all five corners, two samples
+     - 0 errors
+     - 0
+     - bench column, signoff/keel_core.toml
    * - Ones fraction, 1024 cells
      - tt_025C_1v80, two samples
-     - 0.504, 0.512
+     - 0.479, 0.465
      - 0.42 to 0.58
-     - signoff sim, bench signature
+     - bench signature
    * - Mean pairwise Hamming distance
      - tt_025C_1v80, two samples
-     - 0.493, 0.492
+     - 0.490, 0.482
      - 0.45 to 0.55
-     - signoff sim, bench signature
+     - bench signature
    * - Flip fraction against 1.8 V, 25 C
      - 1.62 and 1.98 V, -40 and 105 C
-     - 0.006 to 0.070
+     - 0.018 to 0.036
      - 0.10
-     - signoff sim, bench flips
+     - bench flips
    * - Supply current, alternating write and read
      - tt_025C_1v80, 100 MHz
-     - 166.7 uA (not met)
+     - 159.8, 160.0 uA (not met)
      - 120 uA
-     - signoff sim, bench macro
-   * - Power-down current
-     - tt, 1.8 V, 85 C
-     - 0.51 uA
-     - 1 uA (stretch)
-     - signoff sim, bench standby
-   * - Clamp discharge below 50 mV
-     - tt, 1.8 V, 85 C
-     - 0.94 ns
-     - 5 ns (design intent)
-     - signoff sim, bench standby
+     - bench macro
+   * - Supply current, other corners
+     - ss, ff, sf, fs
+     - 144.8, 171.6, 134.1, 196.4 uA
+     - limit at typical only
+     - bench macro
+   * - Sense margin, swing less offset
+     - ss_105C_1v62, 20 samples
+     - 217 mV worst
+     - 0 mV
+     - bench sense
+   * - Read swing at sense enable, smaller of two reads
+     - ss_105C_1v62, 20 samples
+     - 213 mV smallest
+     - 60 mV
+     - bench sense
    * - Sense amplifier offset sigma
      - ss_105C_1v62, 20 samples
-     - 5.0 mV
-     - 10 mV (design intent)
-     - signoff sim, benches/blocks/sense_offset.sp
-   * - Sense amplifier offset sigma, slice 0 on its data lines
-     - ss_105C_1v62, 20 samples
-     - 5.31 mV
+     - 6.70 mV
      - 10 mV
-     - signoff sim, bench sense
+     - bench sense
+   * - Lowest bitline from RELEASE to READY
+     - tt_025C_1v80, two samples
+     - -329 mV (not met)
+     - -50 mV
+     - bench signature
+   * - Extracted q and qb capacitance, largest difference
+     - drawn column
+     - 0.73 %
+     - 2 %
+     - bench column
+   * - Power-down current
+     - tt, 1.8 V, 85 C
+     - 0.69 uA
+     - 1 uA (stretch)
+     - bench standby
+   * - Clamp discharge below 50 mV, one cell a select
+     - tt, 1.8 V, 85 C
+     - 1.36 ns
+     - 5 ns (design intent)
+     - bench standby
 
-The figures of the CI run, which repeats every row at its corners, are in
-build/signoff/keel/spec/table.md after ``make test``.
+Section 5 of README.md gives the CPU time of every bench, and
+doc/crossings.rst the runs at the crossings of the supply and temperature
+ranges with the slow and fast processes.

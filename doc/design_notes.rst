@@ -53,7 +53,7 @@ before the latch closes, so the threshold spread of the latch NMOS (20 mV for
 then gave 5.0 mV at ss_105C_1v62 and 5.3 mV at tt_025C_1v80 (schematic).
 
 4. Short-channel delay stages ran fast at the write corner
-===========================================================
+==========================================================
 
 A timing chain of stacked short-channel inverters ran 14 to 24 % faster at
 sf_n40C_1v62 than at ss_105C_1v62, which shortened the write pulse exactly
@@ -153,7 +153,7 @@ on the read and macro benches, which compare dout, before its supply current
 is read.
 
 7. Bitlines float 0.3 V below ground during the wake (open)
-==========================================================
+===========================================================
 
 A probe of the macro deck at tt_025C_1v80 showed every bitline at -0.29 V
 from RELEASE until precharge returns in READY. The bitline clamps let go on
@@ -228,7 +228,7 @@ means a signature compares only with runs of the same deck and step. The
 macro deck steps at 0.25 ns at most, below the narrowest access pulse.
 
 9. Replica timing did not shorten the swing (supply current, third attempt)
-====================================================================
+===========================================================================
 
 keel_timing was given a replica bitline of a column's load, pulled by two and
 then four replica cells on a replica wordline that followed wl_en through
@@ -261,7 +261,7 @@ name. The header was moved inside keel_array, which takes the bitline ports
 away and leaves 89, and no subcircuit of the project has 100 ports or more.
 
 11. Local wordlines (supply current, fourth attempt)
-===================================================
+====================================================
 
 Every row now has four local wordlines, one a column-select leg, so that an
 access opens only the four cells of its word and the other twelve bitline
@@ -290,7 +290,7 @@ read window, the gaps between precharge and wordline and the write pulse are
 now read from probes of the read and macro benches.
 =======
 12. Flip fraction doubled once the bitlines were held
-====================================================
+=====================================================
 
 With the bitlines held near ground through the wake (note 7), the flips
 bench at typical process gave the following flip fractions (``signoff sim``
