@@ -130,8 +130,8 @@ on VDD.
 ==================
 
 The table below gives the figures of the clean-clone run of ``bash .ci/run``
-at commit 8d294b0 (``signoff run`` of signoff/keel.toml and
-signoff/keel_core.toml). Every figure comes from the extracted column and
+at commits 8d294b0 and c771666, which gave the same figures (``signoff run``
+of signoff/keel.toml and signoff/keel_core.toml). Every figure comes from the extracted column and
 slice with the schematic header, predecoder and timing.
 
 .. list-table::

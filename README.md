@@ -104,7 +104,7 @@ Python packages are pinned in requirements.txt (numpy, scipy, pytest, klayout), 
 
 ## 5. CPU time
 
-Each simulation is one ngspice process on one thread with device bypass. The table gives the CPU minutes and the peak memory of one run in the clean-clone run of commit 8d294b0 (`bash .ci/run` with an empty HOME, 8 cores, 24 GB, six simulations side by side), read from the run folders and the benches' own resource lines, beside the targets of the plan. The wake benches simulate one die a run, four runs a sample, with the seeds 4 s to 4 s + 3 of sample s, and the flips bench uses the same seeds at both of its wakes. The sense bench reads through the whole read path once and runs its trim search on slice 0 and its data lines alone, with the threshold shifts that the read netlist drew carried over and compared. The macro bench saves only the nodes that its measures read, and device bypass cut it from 15.8 to 9.5 CPU minutes at tt_025C_1v80 with its figures moving by 0.04 %. It stays over its target, most at ff_n40C_1v98 and sf_n40C_1v62, with its 1,100 ns pattern, the shortest that the function rows allow.
+Each simulation is one ngspice process on one thread with device bypass. The table gives the CPU minutes and the peak memory of one run in the clean-clone run of commit 8d294b0 (`bash .ci/run` with an empty HOME, 8 cores, 24 GB, six simulations side by side; the run of commit c771666, which only moved the planted fault, gave the same figures), read from the run folders and the benches' own resource lines, beside the targets of the plan. The wake benches simulate one die a run, four runs a sample, with the seeds 4 s to 4 s + 3 of sample s, and the flips bench uses the same seeds at both of its wakes. The sense bench reads through the whole read path once and runs its trim search on slice 0 and its data lines alone, with the threshold shifts that the read netlist drew carried over and compared. The macro bench saves only the nodes that its measures read, and device bypass cut it from 15.8 to 9.5 CPU minutes at tt_025C_1v80 with its figures moving by 0.04 %. It stays over its target, most at ff_n40C_1v98 and sf_n40C_1v62, with its 1,100 ns pattern, the shortest that the function rows allow.
 
 | Bench | Runs in CI | CPU minutes per run | Peak memory | Target |
 |-------|------------|---------------------|-------------|--------|
@@ -118,8 +118,8 @@ Each simulation is one ngspice process on one thread with device bypass. The tab
 | logic | 1 | below 0.1 | | 10 |
 | fault timing_long_stage | read at 5 corners, with and without the patch | about 17 | 2.7 GB | 15 for all faults |
 
-The whole run took about 210 CPU minutes against the budget of 180, of which the macro bench took 129. `make test` runs as many simulations side by side as the memory allows at 2.75 GB each after 4 GB for the rest of the machine (six on 23 GB), and the clean-clone run took 38.5 minutes of wall time. On a two-core machine the same load would take about 105 minutes, close to the 120-minute limit of CI, so the macro bench is the next one to cut.
+The whole run took about 210 CPU minutes against the budget of 180, of which the macro bench took 129. `make test` runs as many simulations side by side as the memory allows at 2.75 GB each after 4 GB for the rest of the machine (six on 23 GB), and the clean-clone runs took 38.5 minutes (commit 8d294b0) and 38.3 minutes (commit c771666, beside two crossing simulations) of wall time, both ending SIGNOFF OPEN for signoff/keel.toml, with every miss in signoff/pending, and SIGNOFF PASS for signoff/keel_core.toml. On a two-core machine the same load would take about 105 minutes, close to the 120-minute limit of CI, so the macro bench is the next one to cut.
 
 ## 6. Open items
 
-Every row that is not met yet, and every part of the specification that is not built yet, stands in signoff/pending, which CI prints. doc/design_review.rst holds the review table and doc/design_notes.rst the design failures met so far.
+Every row that is not met yet, and every part of the specification that is not built yet, stands in signoff/pending, which CI prints: the supply current, the bitline row, the model and its agreement row, the thermal bench, the logic's OpenROAD flow, and the model and logic faults. doc/design_review.rst holds the review table, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the runs at the crossings of the specification's ranges.
