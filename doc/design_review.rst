@@ -121,8 +121,9 @@ The findings, their severity and their fixes are listed below.
        pass gates leaked during the power-up race and added their mismatch
        to every cell's offset.
      - Serious
-     - keel_header releases the bitline clamps only after the wordlines are
-       low (design note 7).
+     - Not fixed. A delayed release of the bitline clamps held -40 mV but
+       doubled the flip fraction to 0.0996 against 0.10, so it was taken back
+       (design notes 7 and 12). The row stands in signoff/pending.
      - bitline_min (signature.bitline_min_mv at -50 mV or above), flips bench
    * - C3
      - CI took 70 to 85 minutes on 8 cores for about 210 CPU-minutes, and a
