@@ -93,15 +93,17 @@ def header(text, seed, vdd=None, temp=None):
     return text
 
 
-def deck(head, netlist):
+def deck(head, netlist, extra=()):
     """A one-die wake deck. The same header gives the same deck, so the same draws.
 
     The column's connection level is included only where the netlist does not
-    hold keel_column already, as it does once the column is drawn.
+    hold keel_column already, as it does once the column is drawn. Extra
+    lines (measures, control lines) draw nothing, so they leave the draws alone.
     """
     text = Path(netlist).read_text(errors="replace") if Path(netlist).is_file() else ""
     level = [] if re.search(r"(?mi)^\.subckt\s+keel_column\b", text) else [f'.include "{COLUMN}"']
-    return "\n".join([TITLE, head, f'.include "{netlist}"', *level, f'.include "{DIE_NETLIST}"', ".end", ""])
+    return "\n".join([TITLE, head, f'.include "{netlist}"', *level, f'.include "{DIE_NETLIST}"', *extra,
+                      ".end", ""])
 
 
 # ----------------------------------------------------------------------------
@@ -123,12 +125,19 @@ def simulate(folder, name, text):
     return output
 
 
-def wake(folder, name, head, netlist, seed, vdd=None, temp=None):
-    """Wake the four dies of a sample one run each, and read them."""
+def runs(name):
+    return [f"{name}_die{number}" for number in range(DIES)]
+
+
+def wake(folder, name, head, netlist, seed, vdd=None, temp=None, extra=None):
+    """Wake the four dies of a sample one run each, and read them.
+
+    `extra` gives each run's added lines from its name.
+    """
     dies = []
-    for number in range(DIES):
-        text = deck(header(head, die_seed(seed, number), vdd, temp), netlist)
-        log = simulate(folder, f"{name}_die{number}", text)
+    for number, run in enumerate(runs(name)):
+        text = deck(header(head, die_seed(seed, number), vdd, temp), netlist, extra(run) if extra else ())
+        log = simulate(folder, run, text)
         try:
             dies.append(read_die(log))
         except WakeError as error:
