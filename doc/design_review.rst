@@ -148,8 +148,9 @@ The findings, their severity and their fixes are listed below.
        simulates the extraction, and is caught only by LVS.
      - Serious
      - Circuit faults are planted in blocks that stay schematic
-       (timing_long_stage in keel_timing), the layout fault in the layout
-       script.
+       (timing_long_stage in keel_timing) or as one patch to the layout
+       script and the schematic (cell_long_pullup in keel_bitcell), the
+       layout fault in the layout script.
      - faults of signoff/keel.toml and signoff/keel_core.toml
    * - P2
      - The keel_timing budget could not hold its own loads (165 fF of

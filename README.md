@@ -121,6 +121,8 @@ Each simulation is one ngspice process on one thread with device bypass. The tab
 
 Since that run the read bench finds its operating point by a 5 ns transient in place of gmin stepping through its preset cells, which cut it to about 1.1 (tt) and 1.4 (sf) CPU minutes with every access time moving by less than 0.2 %, and the macro bench converges node voltages to 50 uV, which cut it by 4 to 13 % at tt and ff with its figures moving by at most 0.1 % (`signoff sim` of each bench, before and after). Two later runs of the macro deck at sf_n40C_1v62 took 849 to 1304 s of analysis with the same netlist, so the CPU minutes of one run vary by about a third with the load of the machine. These figures are not from a clean-clone run. The whole run took about 210 CPU minutes against the budget of 180, of which the macro bench took 129. `make test` runs as many simulations side by side as the memory allows at 2.75 GB each after 4 GB for the rest of the machine (six on 23 GB), and the clean-clone runs took 38.5 minutes (commit 8d294b0) and 38.3 minutes (commit c771666, beside two crossing simulations) of wall time, both ending SIGNOFF OPEN for signoff/keel.toml, with every miss in signoff/pending, and SIGNOFF PASS for signoff/keel_core.toml. On a two-core machine the same load would take about 105 minutes, close to the 120-minute limit of CI, so the macro bench is the next one to cut.
 
+The planted fault cell_long_pullup came after those runs. It redraws the column and reruns ones_fraction, two samples of the signature bench at tt_025C_1v80 on the patched copy, which took 1.9 CPU minutes a sample (`signoff sim` on a loaded machine). With the patch every cell woke with q = 0, a ones fraction of 0 in both samples against 0.459 and 0.491 without it.
+
 ## 6. Open items
 
-Every row that is not met yet, and every part of the specification that is not built yet, stands in signoff/pending, which CI prints: the supply current, the bitline row, the model and its agreement row, the thermal bench, the logic's OpenROAD flow, and the model and logic faults. doc/design_review.rst holds the review table, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the runs at the crossings of the specification's ranges.
+Every row that is not met yet, and every part of the specification that is not built yet, stands in signoff/pending, which CI prints: the supply current, the bitline row, the model and its agreement row, the thermal bench, the logic's OpenROAD flow, and the logic fault. doc/design_review.rst holds the review table, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the runs at the crossings of the specification's ranges.
