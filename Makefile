@@ -35,7 +35,7 @@ LOGIC_YOSYS = \
 	write_json $(LOGIC_DIR)/keel_logic.json; \
 	write_verilog -noattr -noexpr $(LOGIC_DIR)/keel_logic.v
 
-.PHONY: all deps logic logic-bench benches layout layout-png wake test crossings clean check-pdk
+.PHONY: all deps logic logic-bench flow benches layout layout-png wake test crossings clean check-pdk
 
 # ----------------------------------------------------------------------------
 # Everything from source
@@ -65,6 +65,10 @@ $(LOGIC_DIR)/keel_logic.spice: $(LOGIC_DIR)/keel_logic.json keel/gatenetlist.py
 
 logic-bench:
 	bash benches/logic_bench.sh
+
+# Stock OpenROAD flow on the logic, under build/flow
+flow:
+	bash flow/run_flow.sh
 
 # ----------------------------------------------------------------------------
 # Drawn core
@@ -140,4 +144,4 @@ check-pdk:
 # ----------------------------------------------------------------------------
 
 clean:
-	rm -rf build/logic build/logic_bench build/layout build/signoff build/deps.stamp
+	rm -rf build/logic build/logic_bench build/flow build/layout build/signoff build/deps.stamp

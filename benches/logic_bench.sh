@@ -27,7 +27,7 @@ read_figure() {
 # Tools and sources
 # ----------------------------------------------------------------------------
 
-for tool in make yosys python3 iverilog vvp timeout; do
+for tool in make flock yosys python3 iverilog vvp timeout; do
     command -v "$tool" >/dev/null 2>&1 || fail "missing tool: $tool"
 done
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
@@ -39,7 +39,10 @@ done
 rm -rf "$work"
 mkdir -p "$work" || fail "cannot create $work"
 
-make --no-print-directory logic >"$work/make.log" 2>&1 \
+# The logic bench and the flow can run side by side, so they take turns to
+# rebuild the shared netlist.
+mkdir -p build
+flock "$root/build/.logic.lock" make --no-print-directory logic >"$work/make.log" 2>&1 \
     || fail "make logic failed, see $work/make.log"
 [ -f build/logic/keel_logic.v ] || fail "make logic left no build/logic/keel_logic.v"
 
