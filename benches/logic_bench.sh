@@ -85,11 +85,16 @@ ready_edges="$(read_figure "$work/gl_tb.log" ready_edges)"
 mode_cycles="$(read_figure "$work/gl_tb.log" mode_cycles)"
 [ -n "$unknown" ] || fail "no unknown output count in $work/gl_tb.log"
 
-# The wake half of the test only counts if the netlist reached READY and mode
-[ "$ready_edges" = "3" ] \
-    || fail "gate-level wake gave ready ${ready_edges:-?} edges after wake, expected 3"
+# The wake half of the test only counts if the netlist reached READY and mode.
+# A wake of the wrong length is a failure of the netlist, counted with the rest.
+[ -n "$ready_edges" ] && [ "$ready_edges" -ge 0 ] \
+    || fail "gate-level wake never raised ready, see $work/gl_tb.log"
 [ -n "$mode_cycles" ] && [ "$mode_cycles" -gt 0 ] \
     || fail "gate-level wake never set mode, see $work/gl_tb.log"
+if [ "$ready_edges" != "3" ]; then
+    echo "logic_bench: gate-level wake gave ready $ready_edges edges after wake, expected 3" >&2
+    failures=$((failures + 1))
+fi
 
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
