@@ -2,7 +2,7 @@
 
 KEEL is a 16 x 16 SRAM hard macro in SKY130 for the secure-boot block of an accelerator. Its six-transistor cells are clamped to ground in power-down, so at every wake each cell settles from its own device mismatch, and the array yields a 256-bit power-up signature for device authentication (the memory-in-logic PUF of "MeLPUF: Memory-in-Logic PUF Structures for Low-Overhead IC Authentication"). Once the host has read the signature and set functional mode, the same array serves as 64 words of 4 bits.
 
-Every analog block is a hand-written ngspice subcircuit on sky130_fd_pr__nfet_01v8 and pfet_01v8. The bit column and the read-write slice are drawn with klayout.db (layout/keel_layout.py), pass DRC and LVS, and every bench simulates their extraction. The header, predecoder and timing stay schematics with estimated wire loads. The sequencer and the input registers are SystemVerilog, synthesised to sky130_fd_sc_hd and simulated at transistor level with the array.
+Every analog block is a hand-written ngspice subcircuit on sky130_fd_pr__nfet_01v8 and pfet_01v8. The bit column and the read-write slice are drawn with klayout.db (layout/keel_layout.py), pass DRC and LVS, and every bench simulates their extraction. The header, predecoder and timing stay schematics with estimated wire loads. The sequencer and the input registers are SystemVerilog, synthesised to sky130_fd_sc_hd and simulated at transistor level with the array. The kit's stock OpenROAD flow places and routes the same netlist, adding its own buffers and hold delays (`make flow`, flow/run_flow.sh), and times it at the slow and fast Liberty corners with a 5 % derate.
 
 Each row of the array has four local wordlines, one a column select, so an access opens only the four cells of its word.
 
@@ -74,7 +74,13 @@ The figures below come from the clean-clone run of `bash .ci/run` described in s
 | cell_symmetry (own row) | at most 2 % | 0.73 % | extracted column | 1.27 % |
 | powerdown_current (stretch) | at most 1 uA | 0.69 uA | tt, 85 C | 0.31 uA |
 | logic_bench, logic_reset | 0 | 0 and 0 | | |
-| model_agreement, flow rows, thermal_flip_rate | | not built yet | | |
+| flow_violations | 0 | 0, routing and antennas | routed logic, signoff sim | |
+| flow_setup_slack | at least 0 ns | 5.051 ns | ss_100C_1v60 Liberty, 5 % derate, signoff sim | 5.05 ns |
+| flow_hold_slack | at least 0 ns | 0.263 ns | ff_n40C_1v95 Liberty, 5 % derate, signoff sim | 0.26 ns |
+| flow_derate | at least 5 % | 5 %, read back from the flow's timer | | |
+| model_agreement, thermal_flip_rate | | not built yet | | |
+
+The flow rows come from `signoff sim signoff/keel.toml flow` of commit 6ff2c09, which reran the stock OpenROAD flow on the netlist of `make logic` with a 10 ns clock. The worst setup path runs from an input through the hold buffers that the flow added at the fast corner, and the worst hold check is the removal of rst_n at the fast corner.
 
 The clamps discharge VDDA and one cell of every column select below 50 mV within 1.36 ns of the clamp edge (bench standby, tt, 85 C). The supply current at the other corners is 134 (sf) to 196 uA (fs); the limit applies at typical. The supply row is missed after four recorded attempts (doc/design_notes.rst, notes 5, 9 and 11) and stands in signoff/pending. The bitline row is met since the clamps let go after the wordlines, at the cost of a worst flip fraction of 0.052 against 0.036 and 2 uA of supply current. The design targets of the read (3.4 ns at its slowest point) and the wake (51 ns) are met, and the flip fraction lies just above its target of 5 %; the cold read at ss, -40 C, 1.62 V is recorded in doc/crossings.rst.
 
@@ -116,11 +122,12 @@ Each simulation is one ngspice process on one thread with device bypass. The tab
 | sense | 20 samples | 0.9 | 2.4 GB | 1 |
 | standby | 1 | 0.9 | 2.7 GB | 2 |
 | column (keel_core) | 2 samples at 5 corners | 0.3 to 0.4 | 0.7 GB | 0.5 |
-| logic | 1 | below 0.1 | | 10 |
+| logic | 1 | below 0.1 | | 10 with flow |
+| flow | 1 | 1.2, signoff sim of commit 6ff2c09 on two cores | 0.6 GB | 10 with logic |
 | fault timing_long_stage | read at 5 corners, with and without the patch | about 17 | 2.7 GB | 15 for all faults |
 
 Since that run the read bench finds its operating point by a 5 ns transient in place of gmin stepping through its preset cells, which cut it to about 1.1 (tt) and 1.4 (sf) CPU minutes with every access time moving by less than 0.2 %, and the macro bench converges node voltages to 50 uV, which cut it by 4 to 13 % at tt and ff with its figures moving by at most 0.1 % (`signoff sim` of each bench, before and after). Two later runs of the macro deck at sf_n40C_1v62 took 849 to 1304 s of analysis with the same netlist, so the CPU minutes of one run vary by about a third with the load of the machine. These figures are not from a clean-clone run. The whole run took about 210 CPU minutes against the budget of 180, of which the macro bench took 129. `make test` runs as many simulations side by side as the memory allows at 2.75 GB each after 4 GB for the rest of the machine (six on 23 GB), and the clean-clone runs took 38.5 minutes (commit 8d294b0) and 38.3 minutes (commit c771666, beside two crossing simulations) of wall time, both ending SIGNOFF OPEN for signoff/keel.toml, with every miss in signoff/pending, and SIGNOFF PASS for signoff/keel_core.toml. On a two-core machine the same load would take about 105 minutes, close to the 120-minute limit of CI, so the macro bench is the next one to cut.
 
 ## 6. Open items
 
-Every row that is not met yet, and every part of the specification that is not built yet, stands in signoff/pending, which CI prints: the supply current, the bitline row, the model and its agreement row, the thermal bench, the logic's OpenROAD flow, and the model and logic faults. doc/design_review.rst holds the review table, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the runs at the crossings of the specification's ranges.
+Every row that is not met yet, and every part of the specification that is not built yet, stands in signoff/pending, which CI prints: the supply current, the model and its agreement row, the thermal bench, and the circuit fault that must move a figure of the model. The planted logic fault (tests/faults/sequencer_enable_slice.patch) takes the sequencer's enables one state bit low, and the logic bench counts 32,490 failures with it. doc/design_review.rst holds the review table, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the runs at the crossings of the specification's ranges.
