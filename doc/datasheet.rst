@@ -17,13 +17,63 @@ The cell is symmetric, with a minimum-size pull-up pair and a larger
 pull-down pair (1.0/0.2 um), so the pull-up threshold spread (about 23 mV a
 device) sets the power-up offset at every supply and temperature.
 
-2. Operation
+2. Ports
+========
+
+The macro has the ports below. Inputs are sampled on the rising edge of clk,
+and wake is synchronous to clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Clock from the host, 100 MHz nominal
+   * - rst_n
+     - input
+     - Asynchronous reset of the logic, active low
+   * - wake
+     - input
+     - High requests power and a fresh signature, low powers the array down
+   * - func
+     - input
+     - High requests functional mode once ready is set
+   * - ce
+     - input
+     - Access enable
+   * - we
+     - input
+     - Write enable, honoured in functional mode only
+   * - addr[5:0]
+     - input
+     - Word address, row addr[5:2], column select addr[1:0]
+   * - din[3:0]
+     - input
+     - Write data
+   * - dout[3:0]
+     - output
+     - Read data, held until the next read
+   * - ready
+     - output
+     - Array powered and every cell settled
+   * - mode
+     - output
+     - Low in signature mode, high in functional mode
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+3. Operation
 ============
 
-2.1 Wake sequence
+3.1 Wake sequence
 -----------------
 
-The sequencer steps one state a clock edge. rst_n forces OFF.
+The sequencer steps one state a clock edge, and rst_n forces OFF. The table
+below gives what each state drives.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +127,27 @@ the bitlines while the cells settle. mode is low after every wake and rises at
 the first edge with func high in READY. Writes are ignored while mode is low
 and reads until ready is set.
 
-2.2 Access cycles
+The diagram below shows a wake from DOWN at 100 MHz. The header's soft start
+raises VDDA through a few narrow fingers, the full header turns on in FULL,
+and the cells decide within a nanosecond after it. ready rises three edges
+after the edge that saw wake, about 48.3 to 48.6 ns after wake (bench
+macro, section 4).
+
+::
+
+   time (ns)   0    10   20   30   40   50
+   clk        _|^|_|^|_|^|_|^|_|^|_|^|_
+   wake       __/^^^^^^^^^^^^^^^^^^^^^^^
+   state       DOWN | RELEASE | RAMP | FULL | READY
+   clamp      ^^^^^^\_____________________
+   soft_en    _____________/^^^^^^^^^^^^^
+   main_en    __________________/^^^^^^^^
+   VDDA       _____________/~~~~~/^^^^^^^
+   q, qb      ______________.....<split>
+   ready      ________________________/^^
+
+
+3.2 Access cycles
 -----------------
 
 A read starts at the rising edge of clk. keel_timing releases precharge and
@@ -92,7 +162,22 @@ until the next read. A write opens the wordline and the legs for a pulse from
 a later tap while the write driver pulls one data line of each group to
 ground. Sense enable never fires in a write.
 
-2.3 Physical
+The diagram below shows a read followed by a write at 100 MHz. dout changes
+one access time after the read's clock edge and holds through the write.
+
+::
+
+   clk        _/^^^^\____/^^^^\____/^^^^\____
+   ce, addr   X  read A  X write B  X
+   we         ____________/^^^^^^^^^\_______
+   pre_n      ^^\_____/^^^^^\______/^^^^^^^^^
+   wordline   ___/^^^\________/^^\__________
+   sae        _______/^\___________________
+   wen        _______________/^^^\__________
+   dout       XXXXXXXXX< A                  >
+
+
+3.3 Physical
 ------------
 
 The bit column and the read-write slice are drawn with klayout.db
@@ -126,117 +211,195 @@ axis, where one of the four met3 wordline tracks of its row drops a via
 n-well is on VDDA and the precharge and mux devices sit in a separate n-well
 on VDD.
 
-3. Characteristics
+4. Characteristics
 ==================
 
 The table below gives the figures of the clean-clone run of ``bash .ci/run``
-at commits 8d294b0 and c771666, which gave the same figures (``signoff run``
-of signoff/keel.toml and signoff/keel_core.toml). Every figure comes from the extracted column and
-slice with the schematic header, predecoder and timing.
+at commit @COMMIT@ (``signoff run`` of signoff/keel.toml and
+signoff/keel_core.toml), marked CI. Every transistor figure comes from the
+extracted column and slice with the schematic header, predecoder and timing,
+so the table has no all-schematic column. The model column gives what
+keel/model.py predicts for the same dies from their threshold shifts, with
+weights and skew from the calibration dies of section 5.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Condition
-     - Value
+     - Extracted
+     - Model
      - Limit
-     - Run
+     - Bench, run
    * - Read access, clk to dout
      - ss_105C_1v62, 10 fF
-     - 3.11 ns
+     - 3.109 ns
+     - 
      - 4.0 ns
-     - bench read
+     - read, CI
    * - Read access, clk to dout
-     - tt_025C_1v80, 10 fF
-     - 2.10 ns
+     - tt, ff, sf and fs corners
+     - 2.098, 1.438, 2.982 and 1.853 ns
+     - 
      - 4.0 ns
-     - bench read
-   * - Read access, clk to dout
-     - ff, sf and fs corners, 10 fF
-     - 1.44, 2.98 and 1.85 ns
-     - 4.0 ns
-     - bench read
+     - read, CI
    * - Wake request to ready
-     - all five corners, two samples
-     - 48.27 to 48.63 ns
+     - five corners, two samples
+     - 48.25 to 48.62 ns
+     - 
      - 60 ns
-     - bench macro
-   * - Function, wake, signature read, pattern
-     - all five corners, two samples
+     - macro, CI
+   * - Function: wake, signature read, pattern
+     - five corners, two samples
      - 0 errors
+     - 
      - 0
-     - bench macro
+     - macro, CI
    * - Function of the drawn core alone
-     - all five corners, two samples
+     - five corners, two samples
      - 0 errors
+     - 
      - 0
-     - bench column, signoff/keel_core.toml
+     - column, CI
    * - Ones fraction, 1024 cells
      - tt_025C_1v80, two samples
-     - 0.479, 0.465
+     - 0.459, 0.491
+     - @ONES@
      - 0.42 to 0.58
-     - bench signature
+     - signature and flips, CI
    * - Mean pairwise Hamming distance
      - tt_025C_1v80, two samples
-     - 0.490, 0.482
+     - 0.491, 0.502
+     - 
      - 0.45 to 0.55
-     - bench signature
+     - signature, CI
    * - Flip fraction against 1.8 V, 25 C
      - 1.62 and 1.98 V, -40 and 105 C
-     - 0.018 to 0.036
+     - 0.011 to 0.052
+     - @MFLIP@
      - 0.10
-     - bench flips
+     - flips, CI
+   * - Model flip fraction less the transistors'
+     - the same eight runs
+     - 
+     - @MERR@
+     - 0.03
+     - flips, CI
+   * - Skew change from nominal
+     - the same eight runs
+     - 
+     - @SKEW@
+     - 0.025 sigma (design target)
+     - flips, CI
+   * - Offset correlation with nominal
+     - the same eight runs
+     - 
+     - @CORR@
+     - 0.992 (design target)
+     - flips, CI
+   * - Thermal-noise flip rate, an estimate from .noise
+     - tt_025C_1v80, two samples
+     - 
+     - @THERM@
+     - 0.03 (stretch)
+     - thermal, CI
    * - Supply current, alternating write and read
      - tt_025C_1v80, 100 MHz
-     - 159.8, 160.0 uA (not met)
+     - 162.1, 161.7 uA (not met)
+     - 
      - 120 uA
-     - bench macro
+     - macro, CI
    * - Supply current, other corners
      - ss, ff, sf, fs
-     - 144.8, 171.6, 134.1, 196.4 uA
-     - limit at typical only
-     - bench macro
+     - 146.3, 173.9, 135.2, 199.7 uA
+     - 
+     - at typical only
+     - macro, CI
    * - Sense margin, swing less offset
      - ss_105C_1v62, 20 samples
-     - 217 mV worst
+     - @SMARGIN@
+     - 
      - 0 mV
-     - bench sense
+     - sense, CI
    * - Read swing at sense enable, smaller of two reads
      - ss_105C_1v62, 20 samples
-     - 213 mV smallest
+     - @SSWING@
+     - 
      - 60 mV
-     - bench sense
+     - sense, CI
    * - Sense amplifier offset sigma
      - ss_105C_1v62, 20 samples
-     - 6.70 mV
+     - @SSIGMA@
+     - 
      - 10 mV
-     - bench sense
+     - sense, CI
    * - Lowest bitline from RELEASE to READY
      - tt_025C_1v80, two samples
-     - -34.7 mV (signoff sim, commit c48c5d6)
+     - -34.7 mV
+     - 
      - -50 mV
-     - bench signature
+     - signature, CI
    * - Write window left after the cell flips
-     - sf_n40C_1v62, two samples
-     - 81.9 % (signoff sim, commit 307eeea)
+     - five corners, two samples
+     - 58.6 % (fs) to 82.2 % (sf)
+     - 
      - 30 %
-     - bench macro
+     - macro, CI
    * - Extracted q and qb capacitance, largest difference
      - drawn column
      - 0.73 %
+     - 
      - 2 %
-     - bench column
+     - column, CI
    * - Power-down current
      - tt, 1.8 V, 85 C
-     - 0.69 uA
+     - 0.68 uA
+     - 
      - 1 uA (stretch)
-     - bench standby
-   * - Clamp discharge below 50 mV, one cell a select
-     - tt, 1.8 V, 85 C
-     - 1.36 ns
-     - 5 ns (design intent)
-     - bench standby
+     - standby, CI
+
+The logic's rows come from the same run. The self-checking RTL bench and the
+gate-level reset test report 0 failures and 0 unknown outputs, and the stock
+OpenROAD flow routes keel_logic with @FVIOL@ violations, @FSETUP@ ns of setup
+slack and @FHOLD@ ns of hold slack at the slow and fast Liberty corners with
+a @FDERATE@ % derate (bench flow).
+
+5. Signature model
+==================
+
+A cell's power-up offset is modelled as a weighted sum of its six devices'
+threshold shifts plus a systematic skew, in volts of pu_q threshold, and its
+value is the sign of the offset (one for q high).
+
+::
+
+   offset = w_pu_q dVt_pu_q + w_pu_qb dVt_pu_qb + w_pd_q dVt_pd_q
+          + w_pd_qb dVt_pd_qb + w_pg_q dVt_pg_q + w_pg_qb dVt_pg_qb + skew
+
+The weights and the skew come from a calibration die at each supply and
+temperature: the whole die of the signature bench with the kit's mismatch
+switched off after the header, every cell given a known draw of threshold
+shifts (3 mV sigma on the pull-ups, 10 mV on the others, fixed seed), and the
+cells' node splits regressed on their draws at the latest time of 30 to
+32 ns at which they are still linear. The threshold shifts of the sample's
+own dies are read from the wake decks. The table below gives the weights of
+one flips run at each condition.
+
+@WEIGHTS@
+
+The thermal flip rate is an estimate. .noise runs on a mismatch-free cell
+held at its metastable point, with VDDA at its level when the cells decide
+and the kit's sparse solver, and the output noise is referred to the pu_q
+threshold through the gain at low frequency. Each cell of the model then
+flips with the probability that this noise exceeds its offset.
+
+6. Plots
+========
+
+The plots below are made by doc/plots.py from the run folders of the
+clean-clone run of section 4.
+
+@PLOTS@
 
 Section 5 of README.md gives the CPU time of every bench, and
 doc/crossings.rst the runs at the crossings of the supply and temperature

@@ -393,3 +393,46 @@ no figure there and signoff counted the fault as not caught (first
 clean-clone run of ``bash .ci/run``). With a 1.3 um channel every corner still
 reads, at 4.13 ns at ss_105C_1v62 and 3.88 ns at sf_n40C_1v62 (``signoff sim``
 of bench read on a patched copy), so the fault is caught by read_access.
+
+14. Threshold shifts lost among ngspice's messages
+==================================================
+
+The model reads every cell device's threshold shift from the wake deck
+itself, by echo lines in a control section that ngspice runs before the
+transient. In the first run of the flips bench with the model the echoes went
+to the log, and one of them came out as ``dv_14_10_pd_Note: Starting dynamic
+gmin stepping``, because ngspice's messages share the output stream. The
+model then found no shift for that device and the bench stopped. The echoes
+now write to a file of their own for each run (``{run}.draws``), which holds
+nothing else.
+
+15. Calibration at a fixed time
+===============================
+
+The calibration die was first regressed at 30.5 ns, the time at which the
+node splits of the nominal die reached some 27 mV. The fit was linear (R^2 of
+0.999), but its signs agreed with the final values of only 96.5 % of the
+calibration cells, because the pull-down weights were still growing from 0 to
+about 0.04 then (a run of the die at tt_025C_1v80 with splits measured every
+50 ps). The cells decide within a nanosecond after the full header turns on
+at 30 ns, not during the soft start, and that moment moves with supply and
+temperature (30.5 ns at 1.98 V and 105 C, 31.45 ns at 1.62 V and -40 C). The
+fit now takes the latest time of a 30 to 32 ns window at which the splits are
+still linear in the draw (R^2 at least 0.99), which agreed with the final
+values of 96.5 to 98 % of the calibration cells. Even so the model matched the
+transistors' bit of 97.5 % of the sample's cells and their flip fraction to
+within 0.01 in the runs of ``signoff sim`` at 1.62 V, -40 C and 1.98 V, 105 C.
+
+16. Thermal flip rate above the stretch row
+===========================================
+
+The plan assumed a differential noise of 2 mV against an offset sigma of at
+least 25 mV. The thermal bench (``signoff sim signoff/keel.toml thermal``,
+two samples at tt_025C_1v80) found 3.76 mV referred to a pull-up threshold,
+against an offset sigma of 33 to 36 mV, and a flip rate of 0.034 to 0.035
+against the stretch row's 0.03, an estimate from .noise. The cells decide
+with VDDA at 1.49 V just after the full header turns on, so the regeneration
+pole lies near 1.5 GHz and the noise bandwidth is wide. A slower turn-on of
+the full header would let the cells decide at a lower bandwidth, but it also
+moves the wake time and the flip fraction, and it was not tried. The row
+gates nothing and is printed with its figure.

@@ -32,8 +32,8 @@ The findings, their severity and their fixes are listed below.
      - Serious
      - Flip budget split into a skew change below 0.025 sigma and an offset
        correlation of at least 0.992.
-     - flip_fraction (flips bench); skew_change_sigma and offset_correlation
-       need the model, not built yet
+     - flip_fraction, skew_change_sigma and offset_correlation (flips bench,
+       from the model of the same dies)
    * - R2
      - The plan's CPU time summed to 30 minutes on eight cores before kit
        loading, the build and the faults.
@@ -58,13 +58,14 @@ The findings, their severity and their fixes are listed below.
        the skew of every cell.
      - Serious
      - Block decks set the mismatch factor to zero after the header.
-     - model_agreement, not built yet
+     - model_agreement (flips bench); the calibration die fails unless
+       every cell's role has one threshold shift, and tests/test_model.py
    * - R6
      - No mismatched cell has an operating point with equal nodes, so .noise
        can't run on it.
      - Minor
      - .noise on a mismatch-free cell, offset sigma floor of 25 mV.
-     - thermal bench, not built yet
+     - thermal bench (noise_mv beside flip_rate, an estimate)
    * - R7
      - The supply budget left out the registers and came to 130 uA.
      - Serious
@@ -79,8 +80,7 @@ The findings, their severity and their fixes are listed below.
      - The mux leg was placed both in the column and in the slice.
      - Minor
      - keel_muxleg belongs to keel_column only.
-     - spice/keel_column.spice and spice/keel_rwslice.spice; LVS of the drawn
-       column, not built yet
+     - LVS of keel_column and keel_rwslice (signoff/keel_core.toml)
    * - R10
      - The register step of the read budget was 0.7 ns against 0.6 to 0.9 ns
        at the slow corner.
