@@ -91,6 +91,8 @@ def die():
         lines.append(".save " + " ".join(f"v({signature.cell_node(f'xcol{column}', row, node, DRAWN)})"
                                          for column in range(signature.COLUMNS) for node in ("q", "qb")))
     lines += ["", f".tran {wake.STEP_NS:g}n {wake.STOP_NS:g}n", "",
+              "* VDDA and two cells as a table in the log, for the datasheet's plot",
+              ".print tran " + " ".join(f"v({name})" for name in wake.printed(DRAWN)), "",
               "* soft-start ramp of VDDA, 10 % to 90 %",
               ".meas tran ramp_start when v(vdda)='0.1*vdd' rise=1",
               ".meas tran ramp_end   when v(vdda)='0.9*vdd' rise=1",
@@ -211,7 +213,8 @@ def read_deck():
               "* The operating point comes from a 5 ns transient, because gmin stepping",
               "* through the preset cells took up to four fifths of the run.",
               ".control", "optran 0 0 0 50p 5n 0", "set wr_singlescale", "set wr_vecnames",
-              "run", "wrdata read.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3)", ".endc", "", ".end"]
+              "run", "wrdata read.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) "
+              + " ".join(f"v({name})" for name in access.plotted_vectors()), ".endc", "", ".end"]
     return lines
 
 

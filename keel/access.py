@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import macro
+from . import macro, signature
 
 
 class AccessError(ValueError):
@@ -105,6 +105,17 @@ def bench_reads(waves, vdd, reads):
 # read follows an idle cycle and the others follow reads
 READ_EDGES = (6, 8, 9, 10)
 READS = [(macro.edge(8) * 1e-9, 0x0, 0xF), (macro.edge(9) * 1e-9, 0xF, 0x0), (macro.edge(10) * 1e-9, 0x0, 0xF)]
+
+# The bench also writes the wordline, bitlines and sense enable of one read for
+# the datasheet's plot: bit 0 of word 63 at edge 8, after the idle cycle
+PLOTTED_READ = (8, 0x3F, 0)
+
+
+def plotted_vectors():
+    """Wordline, bitline pair and sense enable of the plotted read, as the read bench names them."""
+    _, word, bit = PLOTTED_READ
+    row, column = signature.cell_of(word, bit)
+    return [f"wl{row}_{column % 4}", f"xarray.bl{column}", f"xarray.blb{column}", "sae"]
 
 
 def main():

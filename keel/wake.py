@@ -39,6 +39,10 @@ LOW = re.compile(r"^\s*low_(blb?\d+)\s*=\s*(\S+)", re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 BITLINES = [f"{side}{column}" for column in range(signature.COLUMNS) for side in ("bl", "blb")]
 
+# Two cells at the ends of row 0, whose nodes the wake decks print for the
+# datasheet's plot, as (row, column)
+PRINTED_CELLS = ((0, 0), (0, 15))
+
 
 class WakeError(ValueError):
     pass
@@ -104,6 +108,12 @@ def deck(head, netlist, extra=()):
     level = [] if re.search(r"(?mi)^\.subckt\s+keel_column\b", text) else [f'.include "{COLUMN}"']
     return "\n".join([TITLE, head, f'.include "{netlist}"', *level, f'.include "{DIE_NETLIST}"', *extra,
                       ".end", ""])
+
+
+def printed(drawn=True):
+    """Vectors of the wake's printed table, VDDA and then q and qb of each printed cell."""
+    return ["vdda"] + [signature.cell_node(f"xcol{column}", row, side, drawn)
+                       for row, column in PRINTED_CELLS for side in ("q", "qb")]
 
 
 # ----------------------------------------------------------------------------

@@ -105,6 +105,12 @@ def test_a_good_log_reads():
     assert found.ramp_ns == pytest.approx(9.02)
 
 
+def test_a_printed_table_leaves_the_measures_alone():
+    good, table = wake.read_die(GOOD.read_text()), wake.read_die((CASES / "wake_die_table.log").read_text())
+    assert np.array_equal(table.split, good.split)
+    assert (table.bitline_low, table.ramp_ns) == (good.bitline_low, good.ramp_ns)
+
+
 @pytest.mark.parametrize("name, words", [
     ("wake_die_garbled.log", "q_0_0 has no value"),
     ("wake_die_no_cells.log", "row 0, column 0 were not measured"),
