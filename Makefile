@@ -35,7 +35,7 @@ LOGIC_YOSYS = \
 	write_json $(LOGIC_DIR)/keel_logic.json; \
 	write_verilog -noattr -noexpr $(LOGIC_DIR)/keel_logic.v
 
-.PHONY: all deps logic logic-bench flow benches layout layout-png wake test crossings clean check-pdk
+.PHONY: all deps logic logic-bench flow benches layout layout-png wake plots test crossings clean check-pdk
 
 # ----------------------------------------------------------------------------
 # Everything from source
@@ -98,6 +98,20 @@ layout-png: $(LAYOUT_DIR)/keel_column.gds
 
 benches: deps
 	$(PYTHON) benches/generate.py
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# The plots are committed, this target redraws them from the folders of a
+# whole sign-off run (RUNS holds keel/spec).
+
+RUNS       ?= build/signoff
+MATPLOTLIB := matplotlib==3.11.2
+
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(MATPLOTLIB)
+	$(PYTHON) doc/plots.py $(RUNS)
 
 # ----------------------------------------------------------------------------
 # Main job and tests
