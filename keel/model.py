@@ -296,13 +296,10 @@ def calibrate(folder, name, head, netlist, devices, vdd, temp):
 
 def measured_vdda(log, time_ns):
     step = int(round((time_ns - WINDOW_NS[0]) / WINDOW_STEP_NS))
-    found = re.findall(rf"(?m)^\s*vdda_t{step}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise ModelError(f"VDDA at {time_ns:.2f} ns was measured {len(found)} times, not once")
     try:
-        return float(found[0])
-    except ValueError:
-        raise ModelError(f"VDDA at {time_ns:.2f} ns has no value ({found[0]!r})") from None
+        return wake.measured(log, f"vdda_t{step}")
+    except wake.WakeError as error:
+        raise ModelError(f"VDDA at {time_ns:.2f} ns: {error}") from None
 
 
 # ----------------------------------------------------------------------------

@@ -203,3 +203,13 @@ def test_offset_correlation_falls_as_the_weights_turn():
     assert model.offset_correlation(shifts, same, turned) < 0.97
     assert model.offset_correlation(shifts, turned, same) == pytest.approx(
         model.offset_correlation(shifts, same, turned))
+
+
+def test_vdda_is_read_at_the_decision_time_and_fails_when_missing():
+    log = "vdda_t15 = 1.41\nvdda_t16 = 1.49\n"
+    assert model.measured_vdda(log, 30.8) == pytest.approx(1.49)
+    assert model.measured_vdda(log, 30.75) == pytest.approx(1.41)
+    with pytest.raises(model.ModelError, match="30.85"):
+        model.measured_vdda(log, 30.85)
+    with pytest.raises(model.ModelError):
+        model.measured_vdda("vdda_t16 = failed\n", 30.8)
