@@ -215,7 +215,7 @@ on VDD.
 ==================
 
 The table below gives the figures of the clean-clone run of ``bash .ci/run``
-at commit @COMMIT@ (``signoff run`` of signoff/keel.toml and
+at commit a4f6df6 (``signoff run`` of signoff/keel.toml and
 signoff/keel_core.toml), marked CI. Every transistor figure comes from the
 extracted column and slice with the schematic header, predecoder and timing,
 so the table has no all-schematic column. The model column gives what
@@ -264,7 +264,7 @@ weights and skew from the calibration dies of section 5.
    * - Ones fraction, 1024 cells
      - tt_025C_1v80, two samples
      - 0.459, 0.491
-     - @ONES@
+     - 0.463 and 0.493
      - 0.42 to 0.58
      - signature and flips, CI
    * - Mean pairwise Hamming distance
@@ -276,31 +276,31 @@ weights and skew from the calibration dies of section 5.
    * - Flip fraction against 1.8 V, 25 C
      - 1.62 and 1.98 V, -40 and 105 C
      - 0.011 to 0.052
-     - @MFLIP@
+     - 0.002 to 0.050
      - 0.10
      - flips, CI
    * - Model flip fraction less the transistors'
      - the same eight runs
      - 
-     - @MERR@
+     - 0.0000 to 0.0234
      - 0.03
      - flips, CI
    * - Skew change from nominal
      - the same eight runs
      - 
-     - @SKEW@
+     - -0.0058 to +0.0146 sigma
      - 0.025 sigma (design target)
      - flips, CI
    * - Offset correlation with nominal
      - the same eight runs
      - 
-     - @CORR@
+     - 0.9895 to 0.9998
      - 0.992 (design target)
      - flips, CI
    * - Thermal-noise flip rate, an estimate from .noise
      - tt_025C_1v80, two samples
      - 
-     - @THERM@
+     - 0.0345 and 0.0352
      - 0.03 (stretch)
      - thermal, CI
    * - Supply current, alternating write and read
@@ -311,25 +311,25 @@ weights and skew from the calibration dies of section 5.
      - macro, CI
    * - Supply current, other corners
      - ss, ff, sf, fs
-     - 146.3, 173.9, 135.2, 199.7 uA
+     - 146.1, 173.9, 135.0, 199.7 uA
      - 
      - at typical only
      - macro, CI
    * - Sense margin, swing less offset
      - ss_105C_1v62, 20 samples
-     - @SMARGIN@
+     - 199.4 mV worst
      - 
      - 0 mV
      - sense, CI
    * - Read swing at sense enable, smaller of two reads
      - ss_105C_1v62, 20 samples
-     - @SSWING@
+     - 196.7 mV smallest
      - 
      - 60 mV
      - sense, CI
    * - Sense amplifier offset sigma
      - ss_105C_1v62, 20 samples
-     - @SSIGMA@
+     - 7.06 mV
      - 
      - 10 mV
      - sense, CI
@@ -360,9 +360,9 @@ weights and skew from the calibration dies of section 5.
 
 The logic's rows come from the same run. The self-checking RTL bench and the
 gate-level reset test report 0 failures and 0 unknown outputs, and the stock
-OpenROAD flow routes keel_logic with @FVIOL@ violations, @FSETUP@ ns of setup
-slack and @FHOLD@ ns of hold slack at the slow and fast Liberty corners with
-a @FDERATE@ % derate (bench flow).
+OpenROAD flow routes keel_logic with 0 violations, 5.051 ns of setup
+slack and 0.263 ns of hold slack at the slow and fast Liberty corners with
+a 5 % derate (bench flow).
 
 5. Signature model
 ==================
@@ -385,7 +385,63 @@ cells' node splits regressed on their draws at the latest time of 30 to
 own dies are read from the wake decks. The table below gives the weights of
 one flips run at each condition.
 
-@WEIGHTS@
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - pu_q
+     - pu_qb
+     - pd_q
+     - pd_qb
+     - pg_q
+     - pg_qb
+     - Skew (mV)
+     - Decision (ns)
+   * - 1.8 V, 25 C
+     - +1.000
+     - -1.035
+     - +0.042
+     - -0.026
+     - -0.061
+     - +0.062
+     - -2.12
+     - 30.80
+   * - 1.62 V, -40 C
+     - +1.000
+     - -1.040
+     - +0.019
+     - -0.011
+     - +0.003
+     - -0.001
+     - -2.22
+     - 31.45
+   * - 1.98 V, -40 C
+     - +1.000
+     - -1.023
+     - +0.001
+     - +0.001
+     - -0.060
+     - +0.060
+     - -2.30
+     - 30.55
+   * - 1.62 V, 105 C
+     - +1.000
+     - -1.032
+     - +0.083
+     - -0.064
+     - -0.078
+     - +0.079
+     - -1.72
+     - 30.95
+   * - 1.98 V, 105 C
+     - +1.000
+     - -1.027
+     - +0.057
+     - -0.044
+     - -0.052
+     - +0.052
+     - -1.62
+     - 30.50
 
 The thermal flip rate is an estimate. .noise runs on a mismatch-free cell
 held at its metastable point, with VDDA at its level when the cells decide
@@ -399,7 +455,29 @@ flips with the probability that this noise exceeds its offset.
 The plots below are made by doc/plots.py from the run folders of the
 clean-clone run of section 4.
 
-@PLOTS@
+The wake of one die at tt_025C_1v80 (bench signature, sample 1) is shown
+below, with the cells deciding just after the full header turns on.
+
+.. image:: wake.png
+
+One read at ss_105C_1v62 (bench read) is shown below: the local wordline and
+sense enable, the bitline pair of the read cell, and dout.
+
+.. image:: read.png
+
+The four dies' signatures of sample 1 at tt_025C_1v80 are shown below (bench
+signature).
+
+.. image:: signature.png
+
+The flip fraction at the four extremes is shown below for the transistors
+and the model (bench flips, two samples each).
+
+.. image:: flips.png
+
+The drawn column is shown below, turned to lie flat.
+
+.. image:: keel_column.png
 
 Section 5 of README.md gives the CPU time of every bench, and
 doc/crossings.rst the runs at the crossings of the supply and temperature

@@ -421,7 +421,12 @@ fit now takes the latest time of a 30 to 32 ns window at which the splits are
 still linear in the draw (R^2 at least 0.99), which agreed with the final
 values of 96.5 to 98 % of the calibration cells. Even so the model matched the
 transistors' bit of 97.5 % of the sample's cells and their flip fraction to
-within 0.01 in the runs of ``signoff sim`` at 1.62 V, -40 C and 1.98 V, 105 C.
+within 0.01 in the runs of ``signoff sim`` at 1.62 V, -40 C and 1.98 V, 105 C. In the
+clean-clone run of ``bash .ci/run`` at commit a4f6df6 it came within 0.0234 at
+every condition, closest to the 0.03 limit at 1.98 V and -40 C, where it
+predicted 0.002 and 0.010 against the transistors' 0.022 and 0.033 while its
+weights hardly moved from nominal (offset correlation 0.9997). The linear
+model leaves out what flips those cells there, and it was not found.
 
 16. Thermal flip rate above the stretch row
 ===========================================

@@ -4,6 +4,8 @@ KEEL is a 16 x 16 SRAM hard macro in SKY130 for the secure-boot block of an acce
 
 Every analog block is a hand-written ngspice subcircuit on sky130_fd_pr__nfet_01v8 and pfet_01v8. The bit column and the read-write slice are drawn with klayout.db (layout/keel_layout.py), pass DRC and LVS, and every bench simulates their extraction. The header, predecoder and timing stay schematics with estimated wire loads. The sequencer and the input registers are SystemVerilog, synthesised to sky130_fd_sc_hd and simulated at transistor level with the array. The kit's stock OpenROAD flow places and routes the same netlist, adding its own buffers and hold delays (`make flow`, flow/run_flow.sh), and times it at the slow and fast Liberty corners with a 5 % derate.
 
+keel/model.py predicts each cell's power-up value as the sign of a weighted sum of its six threshold shifts plus a skew, with weights and skew from dies simulated without mismatch at each supply and temperature, and is held to the transistors' flip fraction of the same dies. A thermal bench estimates from .noise how often noise reverses a cell's value.
+
 Each row of the array has four local wordlines, one a column select, so an access opens only the four cells of its word.
 
 ## 1. Block diagram
@@ -54,35 +56,38 @@ Bit b of word A is the cell in row A[5:2] and column 4b + A[1:0]. The signature 
 
 ## 3. Results
 
-The figures below come from the clean-clone run of `bash .ci/run` described in section 5, which reprints every row at its corners in build/signoff/keel/spec/table.md and build/signoff/keel_core/spec/table.md. In every bench the bit column and the read-write slice are their extracted layout (capacitance only), and the header, predecoder and timing are schematics with estimated wire loads. signoff's tables call such a run "on the schematic" because part of it is schematic. The bitline clamps of keel_header were since changed to let go after the cleared wordlines (doc/design_notes.rst, notes 7 and 12), and the macro bench gained the write-margin figure. The rows marked signoff sim were measured after those changes by `signoff sim` of their bench at the corner named (commits c48c5d6 and 307eeea, two samples), not by a clean-clone run. A clean-clone run of commit 307eeea was started but had not finished when this page was written.
+The figures below come from the clean-clone run of `bash .ci/run` at commit a4f6df6 described in section 5, which reprints every row at its corners in build/signoff/keel/spec/table.md and build/signoff/keel_core/spec/table.md. In every bench the bit column and the read-write slice are their extracted layout (capacitance only), and the header, predecoder and timing are schematics with estimated wire loads. signoff's tables call such a run "on the schematic" because part of it is schematic. Rows marked model come from keel/model.py, and the thermal row is an estimate from .noise.
 
 | Row | Limit | Worst figure | Where | Margin |
 |-----|-------|--------------|-------|--------|
-| read_access | at most 4.0 ns | 3.108 ns | ss_105C_1v62 (1.436 ns at ff, 2.097 ns at tt) | 0.89 ns |
-| wake_time | at most 60 ns | 48.63 ns | ss_105C_1v62, two samples at each corner | 11.4 ns |
-| ones_fraction | 0.42 to 0.58 | 0.459 (0.491 in the other sample), signoff sim | tt_025C_1v80 | 0.039 |
-| hamming_distance | 0.45 to 0.55 | 0.491 (0.502), signoff sim | tt_025C_1v80 | 0.041 |
-| flip_fraction | at most 0.10 | 0.052, signoff sim | 1.62 V, -40 C (0.011 to 0.052 over the four conditions) | 0.048 |
-| supply_current | at most 120 uA | 162.1 uA, not met, signoff sim | tt_025C_1v80 | -42 uA |
-| sense_margin | at least 0 mV | 217 mV | ss_105C_1v62, 20 samples | 217 mV |
-| sense_swing (own row) | at least 60 mV | 213 mV | ss_105C_1v62, 20 samples | 153 mV |
-| sense_offset_sigma (own row) | at most 10 mV | 6.70 mV | ss_105C_1v62, 20 samples | 3.3 mV |
-| bitline_min (own row) | at least -50 mV | -34.7 mV, signoff sim | tt_025C_1v80 | 15 mV |
-| write_margin (own row) | at least 30 % | 81.9 %, signoff sim at sf_n40C_1v62 only | sf_n40C_1v62 | 52 % |
+| read_access | at most 4.0 ns | 3.109 ns | ss_105C_1v62 (1.438 ns at ff, 2.098 ns at tt) | 0.89 ns |
+| wake_time | at most 60 ns | 48.62 ns | ss_105C_1v62, two samples at each corner | 11.4 ns |
+| ones_fraction | 0.42 to 0.58 | 0.459 and 0.491 | tt_025C_1v80, two samples | 0.039 |
+| hamming_distance | 0.45 to 0.55 | 0.491 and 0.502 | tt_025C_1v80, two samples | 0.041 |
+| flip_fraction | at most 0.10 | 0.052 | tt_025C_1v80 temp=-40 vdd=1.62 sample 2 (0.011 to 0.052 over the four conditions) | 0.048 |
+| model_agreement (model) | at most 0.03 | 0.0234 | tt_025C_1v80 temp=-40 vdd=1.98 sample 2 (0.0000 to 0.0234 over the eight runs) | 0.0066 |
+| supply_current | at most 120 uA | 162.1 and 161.7 uA, not met | tt_025C_1v80 | -42.1 uA |
+| sense_margin | at least 0 mV | 199.4 mV | ss_105C_1v62, 20 samples | 199.4 mV |
+| sense_swing (own row) | at least 60 mV | 196.7 mV | ss_105C_1v62, 20 samples | 136.7 mV |
+| sense_offset_sigma (own row) | at most 10 mV | 7.06 mV | ss_105C_1v62, 20 samples | 2.94 mV |
+| bitline_min (own row) | at least -50 mV | -34.7 mV | tt_025C_1v80, two samples | 15.3 mV |
+| write_margin (own row) | at least 30 % | 58.6 % | fs_105C_1v98 sample 1 | 28.6 % |
 | function_typical, function_corners | 0 errors | 0 in both samples at all five corners | | |
 | column_function (drawn core alone) | 0 errors | 0 in both samples at all five corners | signoff/keel_core.toml | |
-| cell_symmetry (own row) | at most 2 % | 0.73 % | extracted column | 1.27 % |
-| powerdown_current (stretch) | at most 1 uA | 0.69 uA | tt, 85 C | 0.31 uA |
+| cell_symmetry (own row) | at most 2 % | 0.73 % | extracted column | |
+| powerdown_current (stretch) | at most 1 uA | 0.68 uA | tt, 85 C | |
+| thermal_flip_rate (stretch, estimate) | at most 0.03 | 0.0345 and 0.0352, not met | tt_025C_1v80, two samples | |
 | logic_bench, logic_reset | 0 | 0 and 0 | | |
-| flow_violations | 0 | 0, routing and antennas | routed logic, signoff sim | |
-| flow_setup_slack | at least 0 ns | 5.051 ns | ss_100C_1v60 Liberty, 5 % derate, signoff sim | 5.05 ns |
-| flow_hold_slack | at least 0 ns | 0.263 ns | ff_n40C_1v95 Liberty, 5 % derate, signoff sim | 0.26 ns |
+| flow_violations | 0 | 0, routing and antennas | routed logic | |
+| flow_setup_slack | at least 0 ns | 5.051 ns | ss_100C_1v60 Liberty, 5 % derate | |
+| flow_hold_slack | at least 0 ns | 0.263 ns | ff_n40C_1v95 Liberty, 5 % derate | |
 | flow_derate | at least 5 % | 5 %, read back from the flow's timer | | |
-| model_agreement, thermal_flip_rate | | not built yet | | |
 
-The flow rows come from `signoff sim signoff/keel.toml flow` of commit 6ff2c09, which reran the stock OpenROAD flow on the netlist of `make logic` with a 10 ns clock. The worst setup path runs from an input through the hold buffers that the flow added at the fast corner, and the worst hold check is the removal of rst_n at the fast corner.
+The flow reruns the stock OpenROAD flow on the netlist of `make logic` with a 10 ns clock. The worst setup path runs from an input through the hold buffers that the flow added, and the worst hold check is the removal of rst_n at the fast corner. The routed logic carries those buffers and hold delays, while the transistor benches simulate the netlist of `make logic` without them, and its clock to row and column outputs is about 1.8 ns at the slow Liberty corner against the 0.9 ns of the register step in the read budget (the flow's SDC asks only that outputs settle 2 ns before the next edge).
 
-The clamps discharge VDDA and one cell of every column select below 50 mV within 1.36 ns of the clamp edge (bench standby, tt, 85 C). The supply current at the other corners is 134 (sf) to 196 uA (fs); the limit applies at typical. The supply row is missed after four recorded attempts (doc/design_notes.rst, notes 5, 9 and 11) and stands in signoff/pending. The bitline row is met since the clamps let go after the wordlines, at the cost of a worst flip fraction of 0.052 against 0.036 and 2 uA of supply current. The design targets of the read (3.4 ns at its slowest point) and the wake (51 ns) are met, and the flip fraction lies just above its target of 5 %; the cold read at ss, -40 C, 1.62 V is recorded in doc/crossings.rst.
+The model predicts the same four dies as the flips bench from their own threshold shifts, with weights and skew from two calibration dies without mismatch, one at nominal and one at the row's condition (doc/datasheet.rst, section 5). It gave flip fractions of 0.002 to 0.050 against the transistors' 0.011 to 0.052, within 0.0234 of them in every run, a ones fraction of 0.463 and 0.493 against 0.459 and 0.491, and the transistors' value for 97.5 to 97.9 % of the cells at nominal. It falls short at 1.98 V and -40 C (0.002 and 0.010 against 0.022 and 0.033), where its weights hardly change (offset correlation 0.9997), so the transistors' flips there come from effects that the linear model leaves out, and that is the closest run to the 0.03 limit. The skew changed by -0.0058 to +0.0146 offset sigmas between nominal and the four extremes, against the plan's 0.025, and the offsets correlated with nominal by 0.9895 to 0.9998, below the plan's 0.992 at 1.62 V and -40 C only. The thermal bench found an input-referred noise of 3.76 mV against an offset sigma of 33.5 to 35.7 mV, a flip rate of 0.0345 and 0.0352 against the stretch row's 0.03 (doc/design_notes.rst, note 16).
+
+The clamps discharge VDDA and one cell of every column select below 50 mV within 1.36 ns of the clamp edge (bench standby, tt, 85 C). The supply current at the other corners is 146.1 uA (ss), 173.9 uA (ff), 135.0 uA (sf), 199.7 uA (fs); the limit applies at typical. The supply row is missed after four recorded attempts (doc/design_notes.rst, notes 5, 9 and 11) and stands in signoff/pending. The design targets of the read (3.4 ns at its slowest point) and the wake (51 ns) are met, and the flip fraction lies just above its target of 5 %; the cold read at ss, -40 C, 1.62 V is recorded in doc/crossings.rst.
 
 DRC (KLayout and Magic) is clean and LVS matches for both drawn cells, whose sizes are 2.79 x 62.69 um (column) and 11.16 x 33.16 um (slice). The picture below shows the column, turned to lie flat.
 
@@ -107,29 +112,30 @@ The project needs these tools, which are not Python packages:
 | KLayout, Magic and Netgen | Layout drawing (klayout.db), DRC, LVS and extraction through signoff |
 | sky130A kit under $PDK_ROOT | Device models and standard cells |
 
-Python packages are pinned in requirements.txt (numpy, scipy, pytest, klayout), and `make` installs them. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
+Python packages are pinned in requirements.txt (numpy, scipy, pytest, klayout), and `make` installs them. `make flow` runs the logic's OpenROAD flow alone, and `make plots` draws the datasheet's plots from a run's folders (it installs matplotlib). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
 
 ## 5. CPU time
 
-Each simulation is one ngspice process on one thread with device bypass. The table gives the CPU minutes and the peak memory of one run in the clean-clone run of commit 8d294b0 (`bash .ci/run` with an empty HOME, 8 cores, 24 GB, six simulations side by side; the run of commit c771666, which only moved the planted fault, gave the same figures), read from the run folders and the benches' own resource lines, beside the targets of the plan. The wake benches simulate one die a run, four runs a sample, with the seeds 4 s to 4 s + 3 of sample s, and the flips bench uses the same seeds at both of its wakes. The sense bench reads through the whole read path once and runs its trim search on slice 0 and its data lines alone, with the threshold shifts that the read netlist drew carried over and compared. The macro bench saves only the nodes that its measures read, and device bypass cut it from 15.8 to 9.5 CPU minutes at tt_025C_1v80 with its figures moving by 0.04 %. It stays over its target, most at ff_n40C_1v98 and sf_n40C_1v62, with its 1,100 ns pattern, the shortest that the function rows allow.
+Each simulation is one ngspice process on one thread with device bypass. The table gives the CPU minutes and the peak memory of one run in the clean-clone run of commit a4f6df6 (`bash .ci/run` with an empty HOME, 8 cores, 24 GB, six simulations side by side), read from the benches' own resource lines, ngspice's elapsed time where a deck prints it, and the run folders' file times elsewhere, beside the targets of the plan. The wake benches simulate one die a run, four runs a sample, with the seeds 4 s to 4 s + 3 of sample s, and the flips bench uses the same seeds at both of its wakes and adds its two calibration dies. The thermal bench reads the four dies' threshold shifts without a transient.
 
 | Bench | Runs in CI | CPU minutes per run | Peak memory | Target |
 |-------|------------|---------------------|-------------|--------|
-| read | 5 corners | 2.0 (tt, ss, fs) to 6.3 (sf) | 2.7 GB | 2 |
-| macro | 2 samples at 5 corners | 9.4 (ss, fs) to 19.5 (ff) | 2.7 GB | 8 |
-| signature | 2 samples | 1.3 | 1.9 GB | 2 |
-| flips | 2 samples at 4 conditions | 2.7 to 3.0 | 1.9 GB | 3 |
-| sense | 20 samples | 0.9 | 2.4 GB | 1 |
-| standby | 1 | 0.9 | 2.7 GB | 2 |
+| read | 5 corners | 1.5 (ss) to 2.9 (ff) | 2.7 GB | 2 |
+| macro | 2 samples at 5 corners | 11.9 (ss) to 25.8 (ff) | 2.7 GB | 8 |
+| signature | 2 samples | 2.0 | 2.0 GB | 2 |
+| flips, with the model | 2 samples at 4 conditions | 4.7 to 5.3 | 2.0 GB | 3, and 5 in all for the model |
+| thermal | 2 samples | 0.9 to 1.0 | 2.0 GB | with the model |
+| sense | 20 samples | 1.0 to 1.8 | 2.4 GB | 1 |
+| standby | 1 | 2.2 | 2.6 GB | 2 |
 | column (keel_core) | 2 samples at 5 corners | 0.3 to 0.4 | 0.7 GB | 0.5 |
 | logic | 1 | below 0.1 | | 10 with flow |
-| flow | 1 | 1.2, signoff sim of commit 6ff2c09 on two cores | 0.6 GB | 10 with logic |
-| fault timing_long_stage | read at 5 corners, with and without the patch | about 17 | 2.7 GB | 15 for all faults |
+| flow | 1 | 1.1 | 0.6 GB | 10 with logic |
+| fault timing_long_stage | read at 5 corners | 1.2 to 2.3, 8.0 in all | 2.7 GB | 15 for all faults |
+| fault cell_long_pullup | signature, 2 samples | 1.7, 3.4 in all | 2.0 GB | 15 for all faults |
+| fault sequencer_enable_slice | logic | below 0.1 | | 15 for all faults |
 
-Since that run the read bench finds its operating point by a 5 ns transient in place of gmin stepping through its preset cells, which cut it to about 1.1 (tt) and 1.4 (sf) CPU minutes with every access time moving by less than 0.2 %, and the macro bench converges node voltages to 50 uV, which cut it by 4 to 13 % at tt and ff with its figures moving by at most 0.1 % (`signoff sim` of each bench, before and after). Two later runs of the macro deck at sf_n40C_1v62 took 849 to 1304 s of analysis with the same netlist, so the CPU minutes of one run vary by about a third with the load of the machine. These figures are not from a clean-clone run. The whole run took about 210 CPU minutes against the budget of 180, of which the macro bench took 129. `make test` runs as many simulations side by side as the memory allows at 2.75 GB each after 4 GB for the rest of the machine (six on 23 GB), and the clean-clone runs took 38.5 minutes (commit 8d294b0) and 38.3 minutes (commit c771666, beside two crossing simulations) of wall time, both ending SIGNOFF OPEN for signoff/keel.toml, with every miss in signoff/pending, and SIGNOFF PASS for signoff/keel_core.toml. On a two-core machine the same load would take about 105 minutes, close to the 120-minute limit of CI, so the macro bench is the next one to cut.
-
-The planted fault cell_long_pullup came after those runs. It redraws the column and reruns ones_fraction, two samples of the signature bench at tt_025C_1v80 on the patched copy, which took 1.9 CPU minutes a sample (`signoff sim` on a loaded machine). With the patch every cell woke with q = 0, a ones fraction of 0 in both samples against 0.459 and 0.491 without it.
+The whole run took about 269 CPU minutes against the budget of 180 and 48.7 minutes of wall time, ending SIGNOFF OPEN for signoff/keel.toml, with every miss in signoff/pending, and SIGNOFF PASS for signoff/keel_core.toml. The macro bench took 170 of those minutes, most at the cold corners, whose runs take twice as long as the hot ones with the same pattern. On a two-core machine the same load would take about 135 minutes at these CPU figures, over the 120-minute limit of CI. Two runs of the same macro deck at sf_n40C_1v62 took 849 and 1,304 s under different loads of the machine, so a two-core machine, with less load on its memory, may come in under the limit, but that was not measured. The macro bench is the one to cut. Solver settings did not cut it: on the deck of ff_n40C_1v98 sample 1, a maximum step of 1 ns saved 6 % and moved the write margin from 76.3 to 74.4 %, and gear integration, a shunt of 1 Tohm on every node, abstol of 0.1 nA and trtol of 14 each saved at most 1 %, and most of them moved the write margin or bits of the signature, while chgtol of 1 pC made it slower (runs of the same deck side by side, figures from keel.macro).
 
 ## 6. Open items
 
-Every row that is not met yet stands in signoff/pending, which CI prints: the supply current. doc/design_review.rst holds the review table, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the runs at the crossings of the specification's ranges.
+Every row that is not met yet stands in signoff/pending, which CI prints: the supply current, after four recorded attempts. The stretch row thermal_flip_rate is printed by signoff with its figure and gates nothing; signoff/pending names it in a comment. Every part of the specification is built, and the four planted faults are in: timing_long_stage (keel_timing, read_access), cell_long_pullup (the cell's layout and schematic together, ones_fraction), sequencer_enable_slice (the sequencer, logic_bench) and precharge_bl_via (layout, LVS of keel_core). doc/design_review.rst holds the review table, doc/design_notes.rst the design failures met so far, and doc/crossings.rst the runs at the crossings of the specification's ranges.
