@@ -130,8 +130,9 @@ and reads until ready is set.
 The diagram below shows a wake from DOWN at 100 MHz. The header's soft start
 raises VDDA through a few narrow fingers, the full header turns on in FULL,
 and the cells decide within a nanosecond after it. ready rises three edges
-after the edge that saw wake, about 48.3 to 48.6 ns after wake (bench
-macro, section 4).
+after the edge that saw wake. A re-wake after one low cycle passes OFF and
+one cycle of DOWN and takes two edges more, and the worse of the two wakes
+took 48.3 to 48.6 ns (bench macro, section 4).
 
 ::
 

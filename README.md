@@ -87,7 +87,7 @@ The flow reruns the stock OpenROAD flow on the netlist of `make logic` with a 10
 
 The model predicts the same four dies as the flips bench from their own threshold shifts, with weights and skew from two calibration dies without mismatch, one at nominal and one at the row's condition (doc/datasheet.rst, section 5). It gave flip fractions of 0.002 to 0.050 against the transistors' 0.011 to 0.052, within 0.0234 of them in every run, a ones fraction of 0.463 and 0.493 against 0.459 and 0.491, and the transistors' value for 97.5 to 97.9 % of the cells at nominal. It falls short at 1.98 V and -40 C (0.002 and 0.010 against 0.022 and 0.033), where its weights hardly change (offset correlation 0.9997), so the transistors' flips there come from effects that the linear model leaves out, and that is the closest run to the 0.03 limit. The skew changed by -0.0058 to +0.0146 offset sigmas between nominal and the four extremes, against the plan's 0.025, and the offsets correlated with nominal by 0.9895 to 0.9998, below the plan's 0.992 at 1.62 V and -40 C only. The thermal bench found an input-referred noise of 3.76 mV against an offset sigma of 33.5 to 35.7 mV, a flip rate of 0.0345 and 0.0352 against the stretch row's 0.03 (doc/design_notes.rst, note 16).
 
-The clamps discharge VDDA and one cell of every column select below 50 mV within 1.36 ns of the clamp edge (bench standby, tt, 85 C). The supply current at the other corners is 146.1 uA (ss), 173.9 uA (ff), 135.0 uA (sf), 199.7 uA (fs); the limit applies at typical. The supply row is missed after four recorded attempts (doc/design_notes.rst, notes 5, 9 and 11) and stands in signoff/pending. The design targets of the read (3.4 ns at its slowest point) and the wake (51 ns) are met, and the flip fraction lies just above its target of 5 %; the cold read at ss, -40 C, 1.62 V is recorded in doc/crossings.rst.
+The clamps discharge VDDA and one cell of every column select below 50 mV within 1.44 ns of the clamp edge (bench standby, tt, 85 C). The supply current at the other corners is 146.1 uA (ss), 173.9 uA (ff), 135.0 uA (sf), 199.7 uA (fs); the limit applies at typical. The supply row is missed after four recorded attempts (doc/design_notes.rst, notes 5, 9 and 11) and stands in signoff/pending. The design targets of the read (3.4 ns at its slowest point) and the wake (51 ns) are met, and the flip fraction lies just above its target of 5 %; the cold read at ss, -40 C, 1.62 V is recorded in doc/crossings.rst.
 
 DRC (KLayout and Magic) is clean and LVS matches for both drawn cells, whose sizes are 2.79 x 62.69 um (column) and 11.16 x 33.16 um (slice). The picture below shows the column, turned to lie flat.
 
