@@ -441,3 +441,18 @@ pole lies near 1.5 GHz and the noise bandwidth is wide. A slower turn-on of
 the full header would let the cells decide at a lower bandwidth, but it also
 moves the wake time and the flip fraction, and it was not tried. The row
 gates nothing and is printed with its figure.
+
+17. CI over its CPU budget
+==========================
+
+With the model's calibration dies, the thermal bench, the flow and the four
+faults, the clean-clone run of ``bash .ci/run`` at commit a4f6df6 took about
+269 CPU minutes against the plan's 180, of which the macro bench took 170,
+with its cold corners (ff_n40C_1v98 and sf_n40C_1v62, 21 to 26 minutes a run)
+at twice the cost of the hot ones. On two cores that is about 135 minutes,
+over the 120 minutes allowed. Solver settings were tried on the deck of
+ff_n40C_1v98 sample 1, side by side: a maximum step of 1 ns saved 6 % and
+moved the write margin from 76.3 to 74.4 %, gear integration, a 1 Tohm shunt
+on every node, abstol of 0.1 nA and trtol of 14 saved at most 1 %, and chgtol
+of 1 pC ran slower. None was kept. The cause of the cold corners' cost was not
+found, and the bench stays over its budget.
