@@ -15,7 +15,8 @@ module keel_access (
   output logic       wr,
   output logic [3:0] row,
   output logic [1:0] col,
-  output logic [3:0] dq
+  output logic [3:0] dq,
+  output logic       aclk
 );
 
   // Writes need functional mode, so the signature survives until it is read
@@ -34,5 +35,22 @@ module keel_access (
       wr  <= ce & we & ready & mode;
     end
   end
+
+  // Access clock
+  // The clock leaf of these registers also launches the analog timing, so
+  // the window and the decoded address share one clock tree. The enable
+  // moves on the falling edge, so no rising edge is ever cut short, and
+  // reset holds aclk low whatever the clock does. The enable samples rst_n
+  // itself, which needs no tie cell.
+  logic aclk_run;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      aclk_run <= 1'b0;
+    else
+      aclk_run <= rst_n;
+  end
+
+  assign aclk = clk & aclk_run;
 
 endmodule

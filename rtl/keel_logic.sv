@@ -21,7 +21,8 @@ module keel_logic (
   output logic       wr,
   output logic [3:0] row,
   output logic [1:0] col,
-  output logic [3:0] dq
+  output logic [3:0] dq,
+  output logic       aclk
 );
 
   keel_sequencer sequencer (
@@ -50,7 +51,8 @@ module keel_logic (
     .wr    (wr),
     .row   (row),
     .col   (col),
-    .dq    (dq)
+    .dq    (dq),
+    .aclk  (aclk)
   );
 
 endmodule

@@ -7,7 +7,7 @@
 module keel_logic_gl_tb;
 
   localparam real PERIOD  = 10.0;
-  localparam int  OUTPUTS = 18;
+  localparam int  OUTPUTS = 19;
 
   logic       clk = 1'bx;
   logic       rst_n = 1'b0;
@@ -18,18 +18,18 @@ module keel_logic_gl_tb;
   logic [5:0] addr = 'x;
   logic [3:0] din = 'x;
 
-  wire        soft_en, main_en, clamp, clear, ready, mode, rd, wr;
+  wire        soft_en, main_en, clamp, clear, ready, mode, rd, wr, aclk;
   wire  [3:0] row, dq;
   wire  [1:0] col;
 
   keel_logic dut (
     .clk, .rst_n, .wake, .func, .ce, .we, .addr, .din,
     .soft_en, .main_en, .clamp, .clear, .ready, .mode,
-    .rd, .wr, .row, .col, .dq
+    .rd, .wr, .row, .col, .dq, .aclk
   );
 
   wire [OUTPUTS-1:0] outputs = {soft_en, main_en, clamp, clear, ready, mode, rd, wr,
-                                row, col, dq};
+                                row, col, dq, aclk};
 
   // --------------------------------------------------------------------------
   // Unknown tracking

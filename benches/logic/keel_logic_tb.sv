@@ -37,14 +37,14 @@ module keel_logic_tb;
   logic [5:0] addr = '0;
   logic [3:0] din = '0;
 
-  wire        soft_en, main_en, clamp, clear, ready, mode, rd, wr;
+  wire        soft_en, main_en, clamp, clear, ready, mode, rd, wr, aclk;
   wire  [3:0] row, dq;
   wire  [1:0] col;
 
   keel_logic dut (
     .clk, .rst_n, .wake, .func, .ce, .we, .addr, .din,
     .soft_en, .main_en, .clamp, .clear, .ready, .mode,
-    .rd, .wr, .row, .col, .dq
+    .rd, .wr, .row, .col, .dq, .aclk
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -88,6 +88,13 @@ module keel_logic_tb;
 
   logic       write_locked = 1'b0;
 
+  // aclk runs from the first falling edge after reset is released
+  logic       model_aclk_run = 1'b0;
+
+  always @(negedge clk)
+    if (rst_n === 1'b1)
+      model_aclk_run <= 1'b1;
+
   function automatic logic model_ready();
     logic [4:0] outputs;
     outputs = sequencer_outputs(model_state);
@@ -95,6 +102,7 @@ module keel_logic_tb;
   endfunction
 
   task automatic model_reset();
+    model_aclk_run = 1'b0;
     model_state = S_OFF;
     model_mode  = 1'b0;
     model_rd    = 1'b0;
@@ -180,6 +188,7 @@ module keel_logic_tb;
     expect_bus("row",     row,     model_row);
     expect_bus("col",     {2'b00, col}, {2'b00, model_col});
     expect_bus("dq",      dq,      model_dq);
+    expect_bit("aclk",    aclk,    clk & model_aclk_run);
   endtask
 
   // --------------------------------------------------------------------------
