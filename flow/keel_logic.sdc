@@ -5,30 +5,55 @@
 current_design keel_logic
 
 # ----------------------------------------------------------------------------
-# Clock
+# Clocks
 # ----------------------------------------------------------------------------
 
 set period 10.0
 create_clock -name clk -period $period [get_ports clk]
-set_clock_uncertainty -setup 0.20 [get_clocks clk]
-set_clock_uncertainty -hold  0.05 [get_clocks clk]
+
+# aclk is the access registers' clock leaf, gated and forwarded to the analog
+# timing chain. It is declared combinational so that its latency is traced
+# through the gate's clock pin and never through the enable flop.
+create_generated_clock -name aclk -combinational -source [get_ports clk] [get_ports aclk]
+
+set_clock_uncertainty -setup 0.20 [get_clocks {clk aclk}]
+set_clock_uncertainty -hold  0.05 [get_clocks {clk aclk}]
 
 # ----------------------------------------------------------------------------
-# Ports
+# Inputs
 # ----------------------------------------------------------------------------
-# The host launches every input, rst_n included, on the rising edge and
-# drives it through a buf_2. The outputs feed the macro's own decode, timing
-# and header, which the transistor benches time, so here they only have to
-# settle with 2 ns of the cycle left for those blocks.
+# The host is a register on the same clock, driving through a buf_2. Its own
+# clock tree and clock to output make every input, rst_n included, change
+# 1.0 to 2.0 ns after the rising edge at the clk pin. The testbenches drive
+# them at 2.0 ns.
 
 set inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay  -clock clk -max 2.0 $inputs
-set_input_delay  -clock clk -min 0.1 $inputs
+set_input_delay  -clock clk -min 1.0 $inputs
+
+# ----------------------------------------------------------------------------
+# Outputs
+# ----------------------------------------------------------------------------
 
 set_load 0.010 [all_outputs]
-set_output_delay -clock clk -max 2.0 [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# Access outputs against the analog budget
+# The chain opens its window from aclk, so the registers must settle within
+# the register step of the read budget after aclk. The outputs of one access
+# must hold until the previous access's window has closed, at most
+# window_end after aclk.
+set access     [get_ports {rd wr row[*] col[*] dq[*]}]
+set step       1.10
+set window_end 5.0
+set_output_delay -clock aclk -max [expr {$period - $step}] $access
+set_output_delay -clock aclk -min [expr {$period - $window_end}] $access
+
+# Sequencer outputs switch the header and clamps, which only need to settle
+# within the cycle.
+set sequencer [get_ports {soft_en main_en clamp clear ready mode}]
+set_output_delay -clock clk -max 2.0 $sequencer
+set_output_delay -clock clk -min 0.0 $sequencer
 
 # ----------------------------------------------------------------------------
 # On-chip variation

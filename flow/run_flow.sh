@@ -49,8 +49,25 @@ timeout 900 make --no-print-directory -f "$FLOW_HOME/Makefile" \
     || fail "the flow failed or timed out, see $work/flow.log"
 
 # ----------------------------------------------------------------------------
+# Slack, one corner at a time
+# ----------------------------------------------------------------------------
+
+results="$work/results/sky130hd/keel_logic/base"
+export KEEL_REPORTS="$work/reports/sky130hd/keel_logic/base"
+export KEEL_SDC="$root/flow/keel_logic.sdc"
+libraries="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+for pair in slow:ss_100C_1v60 fast:ff_n40C_1v95 cold:ss_n40C_1v60; do
+    export KEEL_CORNER="${pair%%:*}" KEEL_LIB="$libraries/sky130_fd_sc_hd__${pair#*:}.lib"
+    [ -f "$KEEL_LIB" ] || fail "missing Liberty $KEEL_LIB"
+    rm -f "$KEEL_REPORTS/keel_setup_$KEEL_CORNER.rpt" "$KEEL_REPORTS/keel_hold_$KEEL_CORNER.rpt"
+    (cd "$results" && timeout 300 openroad -no_init -exit "$root/flow/slack.tcl") \
+        >"$work/slack_$KEEL_CORNER.log" 2>&1 \
+        || fail "timing at the $KEEL_CORNER corner failed, see $work/slack_$KEEL_CORNER.log"
+done
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-python3 -m keel.flow "$work" --design keel_logic --platform sky130hd --corners slow fast \
+python3 -m keel.flow "$work" --design keel_logic --platform sky130hd --corners slow fast cold \
     || fail "no figures from the flow in $work"
