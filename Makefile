@@ -6,6 +6,7 @@ PYTHON     ?= python3
 YOSYS      ?= yosys
 
 LOGIC_DIR  := build/logic
+ROUTED_DIR := build/routed
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Parallel simulations are counted by memory: the largest run (the read bench
@@ -35,7 +36,7 @@ LOGIC_YOSYS = \
 	write_json $(LOGIC_DIR)/keel_logic.json; \
 	write_verilog -noattr -noexpr $(LOGIC_DIR)/keel_logic.v
 
-.PHONY: all deps logic logic-bench flow benches layout layout-png wake plots test crossings clean check-pdk
+.PHONY: all deps logic logic-bench flow routed benches layout layout-png wake plots test crossings clean check-pdk
 
 # ----------------------------------------------------------------------------
 # Everything from source
@@ -69,6 +70,18 @@ logic-bench:
 # Stock OpenROAD flow on the logic, under build/flow
 flow:
 	bash flow/run_flow.sh
+
+# Routed netlist with its wire capacitance, in the port order of make logic
+FLOW_RESULTS ?= build/flow/results/sky130hd/keel_logic/base
+
+routed: $(ROUTED_DIR)/keel_logic.spice
+
+$(ROUTED_DIR)/keel_logic.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+		$(LOGIC_DIR)/keel_logic.spice keel/routed.py keel/gatenetlist.py | check-pdk
+	$(PYTHON) -m keel.routed $(FLOW_RESULTS) --ports $(LOGIC_DIR)/keel_logic.spice -o $@
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef:
+	@echo "missing $@, run make flow first" >&2; exit 1
 
 # ----------------------------------------------------------------------------
 # Drawn core
@@ -158,4 +171,4 @@ check-pdk:
 # ----------------------------------------------------------------------------
 
 clean:
-	rm -rf build/logic build/logic_bench build/flow build/layout build/signoff build/deps.stamp
+	rm -rf build/logic build/logic_bench build/flow build/routed build/layout build/signoff build/deps.stamp

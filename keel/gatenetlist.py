@@ -30,29 +30,52 @@ def default_kit_spice():
     return Path(pdk_root) / KIT_SPICE
 
 
-def read_kit_pins(path):
-    """Map each .subckt name in the kit SPICE to its pin list, in header order."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"cannot read kit SPICE {path}: {error.strerror}") from None
-
-    # Continuation lines start with '+'
+def spice_lines(text):
+    """SPICE lines with their '+' continuation lines joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
-    pins = {}
-    for line in lines:
+
+def read_kit(path):
+    """Map each .subckt name in the kit SPICE to its pin list and device count."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read kit SPICE {path}: {error.strerror}") from None
+
+    cells = {}
+    current = None
+    for line in spice_lines(text):
         fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt":
-            pins[fields[1]] = [field for field in fields[2:] if "=" not in field]
-    if not pins:
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) >= 2:
+            current = fields[1]
+            cells[current] = ([field for field in fields[2:] if "=" not in field], 0)
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            pins, devices = cells[current]
+            cells[current] = (pins, devices + 1)
+    if not cells:
         raise NetlistError(f"kit SPICE {path} holds no .subckt header")
-    return pins
+    return cells
+
+
+def read_kit_pins(path):
+    """Map each .subckt name in the kit SPICE to its pin list, in header order."""
+    return {name: pins for name, (pins, _) in read_kit(path).items()}
+
+
+def device_free(kit):
+    """Cells of a read_kit map whose subcircuit holds no device (tap and fill cells)."""
+    return {name for name, (_, devices) in kit.items() if devices == 0}
 
 
 # ----------------------------------------------------------------------------
@@ -92,6 +115,21 @@ def find_top(design, name=None):
         if not isinstance(module.get(key), dict):
             raise NetlistError(f"malformed Yosys JSON: module {top} has no '{key}' object")
     return top, module
+
+
+def library_directions(design):
+    """Pin directions of the blackbox cell modules that read_liberty -lib leaves."""
+    directions = {}
+    for name, module in design["modules"].items():
+        if not isinstance(module, dict):
+            continue
+        if not _attribute_set(module.get("attributes", {}).get("blackbox")):
+            continue
+        ports = module.get("ports", {})
+        if isinstance(ports, dict):
+            directions[name] = {pin: entry.get("direction") for pin, entry in ports.items()
+                                if isinstance(entry, dict)}
+    return directions
 
 
 def _attribute_set(value):
@@ -190,13 +228,16 @@ def name_nets(module, nodes):
 # Netlist
 # ----------------------------------------------------------------------------
 
-def build_instances(module, kit_pins, nodes):
+def build_instances(module, kit_pins, nodes, library=None, skip=()):
     instances = []
+    library = library or {}
     used = set()
     taken = {node.lower() for node in nodes.values()}
     driven = set()
     directions_known = True
     for cell, entry in sorted(module["cells"].items(), key=lambda item: natural_key(item[0])):
+        if entry.get("type") in skip:
+            continue
         name = "x" + spice_name(cell)
         if name.lower() in used:
             raise NetlistError(f"two cells map to the instance name {name}")
@@ -210,8 +251,11 @@ def build_instances(module, kit_pins, nodes):
         connections = entry.get("connections")
         if not isinstance(connections, dict):
             raise NetlistError(f"malformed Yosys JSON: cell {cell} has no connections")
-        directions = entry.get("port_directions", {})
-        directions_known = directions_known and bool(directions)
+        # Yosys lists directions of connected pins only, so an open output
+        # takes its direction from the library cell
+        directions = dict(library.get(cell_type, {}))
+        directions.update(entry.get("port_directions", {}))
+        directions_known = directions_known and all(pin in directions for pin in connections)
 
         for pin in connections:
             if pin not in pins or pin in POWER_PINS:
@@ -226,7 +270,8 @@ def build_instances(module, kit_pins, nodes):
             if pin not in connections:
                 if directions.get(pin) != "output":
                     raise NetlistError(f"pin {pin} of cell {cell} ({cell_type}) is not connected")
-                # An unused tie output still needs a node of its own
+                # An unused output (tie cell, clock tree dummy load) still
+                # needs a node of its own
                 floating = f"{name}_{pin}_nc"
                 if floating.lower() in taken:
                     raise NetlistError(f"node {floating} for open pin {pin} of cell {cell} "
@@ -252,36 +297,35 @@ def build_instances(module, kit_pins, nodes):
     return instances, driven, directions_known
 
 
-def write_spice(top, ports, instances, source):
+def write_spice(top, ports, instances, description, notes=(), elements=()):
     counts = {}
     for _, _, cell_type in instances:
         counts[cell_type] = counts.get(cell_type, 0) + 1
 
-    lines = [
-        f"* {top} gate netlist, generated by keel/gatenetlist.py from the",
-        f"* synthesised netlist {source}. Do not edit.",
-        f"* {len(instances)} cells",
-    ]
+    lines = [f"* {line}" for line in description]
+    lines.append(f"* {len(instances)} cells")
     lines += [f"* {count:4d} {cell_type}" for cell_type, count in sorted(counts.items())]
+    lines += [f"* {note}" for note in notes]
     lines += [
         "",
         f".subckt {top} " + " ".join(node for node, _ in ports) + f" {SUPPLY} {GROUND}",
     ]
     for name, terminals, cell_type in instances:
         lines.append(f"{name} " + " ".join(terminals) + f" {cell_type}")
+    lines += list(elements)
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
 
-def convert(json_path, kit_path=None, top_name=None):
-    kit_pins = read_kit_pins(kit_path if kit_path else default_kit_spice())
-    design = load_design(json_path)
+def gate_netlist(design, kit_pins, top_name=None, skip=()):
+    """Return top, module, ports, nodes and instances of a Yosys design."""
     top, module = find_top(design, top_name)
     ports, nodes = name_ports(module)
     if not any(direction == "output" for _, direction in ports):
         raise NetlistError(f"module {top} has no output port")
     nodes = name_nets(module, nodes)
-    instances, driven, directions_known = build_instances(module, kit_pins, nodes)
+    instances, driven, directions_known = build_instances(
+        module, kit_pins, nodes, library_directions(design), skip)
     if not instances:
         raise NetlistError(f"module {top} has no cells")
 
@@ -291,7 +335,26 @@ def convert(json_path, kit_path=None, top_name=None):
         for bit, node in nodes.items():
             if node in outputs and bit not in driven:
                 raise NetlistError(f"output port {node} is not driven by any cell")
-    return write_spice(top, ports, instances, json_path)
+    return top, module, ports, nodes, instances
+
+
+def convert(json_path, kit_path=None, top_name=None):
+    kit_pins = read_kit_pins(kit_path if kit_path else default_kit_spice())
+    design = load_design(json_path)
+    top, _, ports, _, instances = gate_netlist(design, kit_pins, top_name)
+    description = [
+        f"{top} gate netlist, generated by keel/gatenetlist.py from the",
+        f"synthesised netlist {json_path}. Do not edit.",
+    ]
+    return write_spice(top, ports, instances, description)
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".tmp")
+    partial.write_text(text)
+    partial.replace(path)
 
 
 def main(argv=None):
@@ -309,11 +372,7 @@ def main(argv=None):
         print(f"gatenetlist: error: {error}", file=sys.stderr)
         return 1
 
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(output.name + ".tmp")
-    partial.write_text(text)
-    partial.replace(output)
+    write_atomic(args.output, text)
     return 0
 
 

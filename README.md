@@ -112,7 +112,7 @@ The project needs these tools, which are not Python packages:
 | KLayout, Magic and Netgen | Layout drawing (klayout.db), DRC, LVS and extraction through signoff |
 | sky130A kit under $PDK_ROOT | Device models and standard cells |
 
-Python packages are pinned in requirements.txt (numpy, scipy, pytest, klayout), and `make` installs them. `make flow` runs the logic's OpenROAD flow alone, and `make plots` draws the datasheet's plots from a run's folders (it installs matplotlib). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
+Python packages are pinned in requirements.txt (numpy, scipy, pytest, klayout), and `make` installs them. `make flow` runs the logic's OpenROAD flow alone, `make routed` writes its routed netlist as a SPICE subcircuit with one capacitor to vss for each routed net (keel/routed.py), and `make plots` draws the datasheet's plots from a run's folders (it installs matplotlib). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
 
 ## 5. CPU time
 
