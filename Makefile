@@ -42,7 +42,7 @@ LOGIC_YOSYS = \
 # Everything from source
 # ----------------------------------------------------------------------------
 
-all: deps logic benches layout
+all: deps logic routed benches layout
 
 deps: build/deps.stamp
 
@@ -80,8 +80,12 @@ $(ROUTED_DIR)/keel_logic.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_fina
 		$(LOGIC_DIR)/keel_logic.spice keel/routed.py keel/gatenetlist.py | check-pdk
 	$(PYTHON) -m keel.routed $(FLOW_RESULTS) --ports $(LOGIC_DIR)/keel_logic.spice -o $@
 
-$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef:
-	@echo "missing $@, run make flow first" >&2; exit 1
+# The flow's final netlist and parasitics, from make logic's netlist
+FLOW_INPUTS := $(LOGIC_DIR)/keel_logic.v flow/config.mk flow/keel_logic.sdc flow/leaf.tcl \
+	flow/slack.tcl flow/figures.tcl flow/run_flow.sh
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: $(FLOW_INPUTS)
+	bash flow/run_flow.sh
 
 # ----------------------------------------------------------------------------
 # Drawn core

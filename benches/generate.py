@@ -112,7 +112,7 @@ def die():
 
 def whole_macro(supply_comment=None):
     """Includes, supplies, the macro instance and its dout loads."""
-    lines = [".include ../build/logic/keel_logic.spice",
+    lines = [".include ../build/routed/keel_logic.spice",
              ".include ../spice/keel_column.spice",
              ".include ../spice/keel_rwslice.spice",
              ".include ../spice/keel_array.spice",
@@ -179,8 +179,8 @@ def access_path(supply):
     """Logic, timing, decode and array with the header held on, their loads and the clock."""
     return ["xlogic clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3",
             "+ soft_unused main_unused clamp_unused clear_unused ready mode rd wr row0 row1 row2 row3 col0 col1",
-            f"+ dq0 dq1 dq2 dq3 {supply['logic']} 0 keel_logic",
-            f"xtiming clk rd wr ready pre_n col_en sae wen {supply['timing']} 0 keel_timing",
+            f"+ dq0 dq1 dq2 dq3 aclk {supply['logic']} 0 keel_logic",
+            f"xtiming aclk rd wr ready pre_n col_en sae wen {supply['timing']} 0 keel_timing",
             f"xdecode row0 row1 row2 row3 col0 col1 col_en low {WORDLINES} {SELECTS} {supply['decode']} 0 keel_predecoder",
             f"xarray {WORDLINES} pre_n {SELECTS} wen sae dq0 dq1 dq2 dq3 dout0 dout1 dout2 dout3 "
             f"high high low vdda {supply['array']} 0 keel_array",
@@ -199,7 +199,7 @@ def read_deck():
     stop = macro.edge(access.READ_EDGES[-1]) + 6
     lines = ["KEEL read bench: clock to data out of one group of reads", ""]
     lines += banner("read.sp", "Read access, column with the other columns as loads", " from keel/access.py")
-    lines += [".include ../build/logic/keel_logic.spice",
+    lines += [".include ../build/routed/keel_logic.spice",
               ".include ../spice/keel_column.spice",
               ".include ../spice/keel_rwslice.spice",
               ".include ../spice/keel_array.spice", "",
@@ -244,7 +244,7 @@ def energy_deck():
     stop = macro.edge(accesses[-1].edge + 1) + 1
     lines = ["KEEL energy bench: charge per access of each block, alternating writes and reads", ""]
     lines += banner("energy.sp", "Split-supply run of the macro's access pattern", " from keel/macro.py")
-    lines += [".include ../../build/logic/keel_logic.spice",
+    lines += [".include ../../build/routed/keel_logic.spice",
               ".include ../../spice/keel_column.spice",
               ".include ../../spice/keel_rwslice.spice",
               ".include ../../spice/keel_array.spice", "",

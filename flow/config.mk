@@ -36,6 +36,10 @@ export PLACE_DENSITY      = 0.60
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 
+# Timing-driven placement starts by removing every buffer, and with it the
+# one that keeps clear apart from clamp, whose flops synthesis merges.
+export GPL_TIMING_DRIVEN  = 0
+
 # Only the inputs get port buffers, plain buf_2. The outputs drive the
 # macro's own decode and timing next to the block, and a buffer there adds
 # 0.27 ns to the register step (0.42 ns with the flow's default choice, the

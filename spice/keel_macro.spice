@@ -5,13 +5,13 @@
 .subckt keel_macro clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5
 + din0 din1 din2 din3 dout0 dout1 dout2 dout3 ready mode vdd vss
 
-* synthesised logic
+* routed logic
 xlogic clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
 + soft_en main_en clamp clear ready mode rd wr row0 row1 row2 row3 col0 col1 dq0 dq1 dq2 dq3
-+ vdd vss keel_logic
++ aclk vdd vss keel_logic
 
-* access timing and decode
-xtiming clk rd wr ready pre_n col_en sae wen vdd vss keel_timing
+* access timing from the registers' clock leaf, and decode
+xtiming aclk rd wr ready pre_n col_en sae wen vdd vss keel_timing
 xdecode row0 row1 row2 row3 col0 col1 col_en clear
 + wl0_0 wl0_1 wl0_2 wl0_3 wl1_0 wl1_1 wl1_2 wl1_3 wl2_0 wl2_1 wl2_2 wl2_3 wl3_0 wl3_1 wl3_2 wl3_3
 + wl4_0 wl4_1 wl4_2 wl4_3 wl5_0 wl5_1 wl5_2 wl5_3 wl6_0 wl6_1 wl6_2 wl6_3 wl7_0 wl7_1 wl7_2 wl7_3
