@@ -136,8 +136,30 @@ def measures(drawn=True):
     window = (edge(FIRST_PATTERN_EDGE), edge(DROP_EDGE))
     lines.append(".save " + " ".join(sorted(set(re.findall(r"[vi]\([^)]+\)", "\n".join(lines) + " v(wake) v(ready) i(vsupply)")))))
     lines.append(f".meas tran supply_a avg i(vsupply) from={window[0]}n to={window[1]}n")
-    lines.append(".meas tran wake1_s trig v(wake) val='vdd/2' rise=1 targ v(ready) val='vdd/2' rise=1")
-    lines.append(".meas tran wake2_s trig v(wake) val='vdd/2' rise=2 targ v(ready) val='vdd/2' rise=2")
+    return lines + wake_measures()
+
+
+def wake_windows():
+    """{measure: (from, to)} in ns of the wake and ready rises, in the order they must come; None runs to the end."""
+    first, second = input_time(WAKE_EDGE + 1), input_time(DROP_EDGE + 2)
+    return {"wake_rise1":  (first, edge(WAKE_EDGE + 1)),
+            "ready_rise1": (first, input_time(DROP_EDGE + 1)),
+            "wake_rise2":  (second, edge(DROP_EDGE + 2)),
+            "ready_rise2": (second, None)}
+
+
+def wake_measures():
+    """One rise of wake or ready in each window of wake_windows().
+
+    Ready can rise in the first picoseconds, before reset clears its flop, so
+    rises counted from time zero pair a wake with the wrong ready. Each window
+    opens where the pattern raises wake instead.
+    """
+    lines = []
+    for name, (start, stop) in wake_windows().items():
+        signal = name.split("_")[0]
+        window = f"from={start}n" + ("" if stop is None else f" to={stop}n")
+        lines.append(f".meas tran {name} when v({signal})='vdd/2' rise=1 {window}")
     return lines
 
 
@@ -217,6 +239,22 @@ def cells(found, name):
     return bits, least
 
 
+def wake_times(found):
+    """Wake to ready of the first wake and of the re-wake, in s.
+
+    The four rises must come in the order of wake_windows(), so a ready ahead
+    of its own wake, or one taken from the other wake, fails.
+    """
+    before, earlier = 0.0, "the start of the run"
+    times = {}
+    for name in wake_windows():
+        times[name] = need(found, name)
+        if times[name] <= before:
+            raise MacroError(f"{name} at {times[name]:g} s does not follow {earlier} at {before:g} s")
+        before, earlier = times[name], name
+    return [times["ready_rise1"] - times["wake_rise1"], times["ready_rise2"] - times["wake_rise2"]]
+
+
 def word_of(bits, address):
     return sum(bits[signature.cell_of(address, bit)[0]][signature.cell_of(address, bit)[1]] << bit for bit in range(4))
 
@@ -249,7 +287,7 @@ def judge(found, vdd):
     figures["errors"] = sum(parts.values())
     figures["unsettled_wakes"] = int(first_split < SETTLED) + int(second_split < SETTLED)
     figures["least_split"] = min(first_split, second_split)
-    wakes = [need(found, "wake1_s"), need(found, "wake2_s")]
+    wakes = wake_times(found)
     if figures["unsettled_wakes"] == 0:
         figures["wake_ns"] = max(wakes) * 1e9
     figures["supply_ua"] = -need(found, "supply_a") * 1e6

@@ -2,12 +2,16 @@
 # test_macro.py   Macro bench error count, wake time and supply current
 # ============================================================================
 
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from keel import macro, signature
 
 VDD = 1.8
+CASES = Path(__file__).parent / "cases"
 
 
 def woken_cells(seed=3):
@@ -27,6 +31,17 @@ def snapshot(found, name, cells, split=1.0):
 
 # write window of every write, in ns after its clock edge
 WORDLINE_ON, SELECT_OFF, WORDLINE_OFF, FLIP = 1.0, 2.0, 2.3, 1.2
+
+# wake pin after its input step, in ns
+WAKE_DELAY = 0.12
+
+
+def wake_edges(found, wakes):
+    """Wake and ready rises of two wakes that take `wakes` seconds."""
+    for number, (step, taken) in enumerate(zip((macro.input_time(macro.WAKE_EDGE + 1),
+                                                macro.input_time(macro.DROP_EDGE + 2)), wakes), 1):
+        found[f"wake_rise{number}"] = (step + WAKE_DELAY) * 1e-9
+        found[f"ready_rise{number}"] = found[f"wake_rise{number}"] + taken
 
 
 def passing_run(wakes=(41e-9, 49e-9), supply=-1.0e-4):
@@ -55,7 +70,7 @@ def passing_run(wakes=(41e-9, 49e-9), supply=-1.0e-4):
             found[f"rd_{number}_{bit}"] = VDD if (word >> bit) & 1 else 0.0
     snapshot(found, "pattern", expected)
     snapshot(found, "rewake", woken_cells(5))
-    found["wake1_s"], found["wake2_s"] = wakes
+    wake_edges(found, wakes)
     found["supply_a"] = supply
     return found
 
@@ -130,7 +145,7 @@ def test_an_unsettled_wake_withholds_the_wake_time():
 
 def test_a_missing_measure_fails():
     found = passing_run()
-    del found["wake2_s"]
+    del found["supply_a"]
     with pytest.raises(macro.MacroError):
         macro.judge(found, VDD)
 
@@ -140,6 +155,96 @@ def test_a_garbled_measure_fails():
     text = text.replace("supply_a = -0.0001", "supply_a = failed")
     with pytest.raises(macro.MacroError):
         macro.judge(macro.values(text), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Wake time
+# ----------------------------------------------------------------------------
+
+def simulated(tmp_path, case):
+    """Measures of a wake and ready case run in ngspice with the bench's wake measures."""
+    deck = tmp_path / case
+    deck.write_text((CASES / case).read_text() + "\n".join([*macro.wake_measures(), ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return macro.values(done.stdout + done.stderr)
+
+
+def test_wake_time_is_known_from_the_edges():
+    found = passing_run()
+    found.update({"wake_rise1": 17.12e-9, "ready_rise1": 55.84e-9,
+                  "wake_rise2": 1047.12e-9, "ready_rise2": 1095.84e-9})
+    figures, _ = macro.judge(found, VDD)
+    assert figures["wake_ns"] == pytest.approx(48.72)
+
+
+def test_wake_windows_open_where_the_pattern_raises_wake():
+    steps = macro.levels()["wake"]
+    raised = [time for time, level in steps if level == 1]
+    dropped = [time for time, level in steps[1:] if level == 0]
+    windows = macro.wake_windows()
+    assert list(windows) == ["wake_rise1", "ready_rise1", "wake_rise2", "ready_rise2"]
+    assert windows["wake_rise1"] == (raised[0], macro.edge(macro.WAKE_EDGE + 1)) == (17.0, 25.0)
+    assert windows["ready_rise1"] == (raised[0], dropped[0]) == (17.0, 1037.0)
+    assert windows["wake_rise2"] == (raised[1], raised[1] + 8.0) == (1047.0, 1055.0)
+    assert windows["ready_rise2"] == (1047.0, None)
+
+
+def test_wake_measures_take_one_rise_in_each_window():
+    lines = macro.measures()
+    assert ".meas tran ready_rise1 when v(ready)='vdd/2' rise=1 from=17.0n to=1037.0n" in lines
+    assert ".meas tran ready_rise2 when v(ready)='vdd/2' rise=1 from=1047.0n" in lines
+    assert not any("trig" in line or "rise=2" in line for line in lines)
+
+
+def test_a_ready_up_at_power_up_is_not_taken(tmp_path):
+    found = simulated(tmp_path, "macro_wake_early_ready.sp")
+    assert found["ready_rise1"] == pytest.approx(55.84e-9, abs=1e-12)
+    assert [time * 1e9 for time in macro.wake_times(found)] == pytest.approx([38.72, 48.72], abs=1e-3)
+
+
+def test_a_ready_high_through_the_wake_fails(tmp_path):
+    found = simulated(tmp_path, "macro_wake_ready_stuck.sp")
+    assert "ready_rise1" not in found
+    assert found["ready_rise2"] == pytest.approx(1095.84e-9, abs=1e-12)
+    with pytest.raises(macro.MacroError, match="ready_rise1"):
+        macro.wake_times(found)
+
+
+def test_a_ready_rise_before_its_wake_fails():
+    found = passing_run()
+    found.update({"wake_rise1": 17.12e-9, "ready_rise1": 3e-12,
+                  "wake_rise2": 1047.12e-9, "ready_rise2": 55.84e-9})
+    with pytest.raises(macro.MacroError, match="ready_rise1"):
+        macro.judge(found, VDD)
+
+
+@pytest.mark.parametrize("name", ["wake_rise1", "ready_rise1", "wake_rise2", "ready_rise2"])
+def test_a_missing_wake_or_ready_fails(name):
+    found = passing_run()
+    del found[name]
+    with pytest.raises(macro.MacroError, match=name):
+        macro.judge(found, VDD)
+
+
+def test_a_failed_ready_measure_fails():
+    text = "\n".join(f"{name} = {value:g}" for name, value in passing_run().items() if name != "ready_rise2")
+    text += "\nready_rise2 = failed"
+    with pytest.raises(macro.MacroError, match="ready_rise2"):
+        macro.judge(macro.values(text), VDD)
+
+
+@pytest.mark.parametrize("name, reference, shift, words", [
+    ("ready_rise2", "wake_rise2", -1e-9, "ready_rise2 at 1.04612e-06 s does not follow wake_rise2"),
+    ("ready_rise1", "wake_rise1", 0.0, "ready_rise1"),
+    ("ready_rise1", "wake_rise2", 1e-9, "wake_rise2 at 1.04712e-06 s does not follow ready_rise1"),
+    ("wake_rise1", None, -1e-9, "wake_rise1 at -1e-09 s does not follow the start of the run"),
+])
+def test_an_edge_out_of_order_fails(name, reference, shift, words):
+    found = passing_run()
+    found[name] = (found[reference] if reference else 0.0) + shift
+    with pytest.raises(macro.MacroError, match=words):
+        macro.judge(found, VDD)
 
 
 # ----------------------------------------------------------------------------
