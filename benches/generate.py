@@ -280,6 +280,7 @@ STANDBY_WINDOW = (60, 100)
 def standby_deck():
     steps = macro.levels([], wake_drop=False, func=False)
     steps["wake"] = [(0.0, 0), (1.0, 0)]
+    released, down = macro.input_time(macro.RESET_EDGE + 1), macro.edge(macro.RESET_EDGE + 1)
     lines = ["KEEL standby bench: clamp discharge and power-down current", ""]
     lines += banner("standby.sp", "Whole macro entering power-down from a charged array", "")
     lines += whole_macro()
@@ -291,12 +292,17 @@ def standby_deck():
     lines += [".ic v(xmacro.vdda)={vdd}", "",
               f".tran 0.5n {STANDBY_WINDOW[1]}n", "",
               "* clamp discharge, VDDA and the high node of one cell a leg below 50 mV",
-              ".meas tran clamp_on when v(xmacro.clamp)='vdd/2' rise=1",
-              ".meas tran vdda_low when v(xmacro.vdda)=0.05 fall=1",
-              *(f".meas tran node_low{leg} when v({high_node('xmacro.xarray', 0, 5 * leg)})=0.05 fall=1"
+              "* The clamp is timed from the release of reset, because its flop can rise",
+              "* for a moment at power-up before reset clears it. The falls are timed from",
+              "* the clock edge that enters DOWN, so a node that is low already fails.",
+              f".meas tran clamp_on when v(xmacro.clamp)='vdd/2' rise=1 from={released:g}n",
+              f".meas tran vdda_low when v(xmacro.vdda)=0.05 fall=1 from={down:g}n",
+              *(f".meas tran node_low{leg} when v({high_node('xmacro.xarray', 0, 5 * leg)})=0.05 fall=1 from={down:g}n"
                 for leg in range(4)),
+              "* In ngspice, max() over a failed measure can come out as 1 s, so a zero",
+              "* term of every fall is added to make discharge_ns fail when one is missing.",
               ".meas tran discharge_ns param='(max(max(vdda_low, max(node_low0, node_low1)), max(node_low2, node_low3))"
-              " - clamp_on)*1e9'", "",
+              " - clamp_on + 0*(vdda_low + node_low0 + node_low1 + node_low2 + node_low3))*1e9'", "",
               "* power-down current with the clock stopped",
               f".meas tran supply_a avg i(vsupply) from={STANDBY_WINDOW[0]}n to={STANDBY_WINDOW[1]}n",
               ".meas tran powerdown_ua param='-supply_a*1e6'", "", ".end"]
