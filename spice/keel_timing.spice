@@ -9,19 +9,23 @@
 * ----------------------------------------------------------------------------
 
 * Each stage is an inverter of 0.42 um devices whose channel length sets the
-* delay (about 0.25 ns a stage at 0.5 um and ss). Long channels follow the
-* registers across corners and hold the write pulse at sf_n40C_1v62 within
-* 5 % of ss_105C_1v62. Short-channel stages run 14 to 24 % faster at sf.
+* delay (about 0.25 ns a stage at 0.5 um and ss). Long channels hold the
+* write pulse at sf_n40C_1v62 within 5 % of ss_105C_1v62. Short-channel
+* stages run 14 to 24 % faster at sf.
 
 * release and open
-xd1_pu  d1          clk         vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd1_pd  d1          clk         vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2_pu  release     d1          vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2_pd  release     d1          vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_pu  d3          release     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_pd  d3          release     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_pu  open        d3          vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_pd  open        d3          vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The chain starts at aclk, the access registers' own clock leaf, so the
+* address settles about 0.2 ns after aclk at every corner. Short channels
+* here track the registers and open the window about 0.5 ns after the
+* address at ss, -40 C, 1.62 V.
+xd1_pu  d1          clk         vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1_pd  d1          clk         vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2_pu  release     d1          vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2_pd  release     d1          vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_pu  d3          release     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_pd  d3          release     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_pu  open        d3          vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_pd  open        d3          vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * read pulse
 xd5_pu  d5          open        vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
