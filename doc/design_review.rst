@@ -8,9 +8,12 @@ below lists every finding, first those of the plan's review (R1 to R10), then
 the cases of a second reading of the plan (S1 and S2), the review of the
 first cut (C1 to C4) with the findings on the plan after it (P1, P2, P4 and
 P5), and last a reading of the local wordlines, the drawn core and the new
-sense enable tap by a reviewer who had no part in them (K1 to K8). Coverage
-names the bench or run that holds the case. A case whose part is not built
-yet stands in signoff/pending.
+sense enable tap by a reviewer who had no part in them (K1 to K8). The
+review of the landed macro (D1 to D7) and of the plan that answers it (E1 to
+E6) follow, with the cases found by reading the clock-leaf timing before it
+was signed off (F1 onward). Coverage names the bench or run that holds the
+case. A case whose part is not built yet stands in signoff/pending, and a
+case that later work answers says so.
 
 1. Findings
 ===========
@@ -231,3 +234,107 @@ The findings, their severity and their fixes are listed below.
      - Minor
      - One cell of every leg is checked.
      - standby bench (discharge_ns)
+   * - D1
+     - keel_timing started at the clk pin while rd, wr, row, col and dq came
+       from flops behind the flow's clock tree, port buffers and hold delays,
+       which no bench simulated. On that routed netlist the read at ss,
+       -40 C, 1.62 V held the race by about 0.5 ns, while the flow's timer
+       put the outputs past the window and its constraints accepted 7.8 ns.
+     - Serious
+     - The chain starts at aclk, the access registers' clock leaf (design
+       note 18). flow/leaf.tcl moves the aclk gate onto the leaf of the
+       registers after the tree is built. flow/keel_logic.sdc times rd, wr,
+       row, col and dq against aclk with a register step of 1.10 ns, and
+       every bench that holds the logic includes the flow's routed netlist
+       with its wire capacitance (keel/routed.py).
+     - read_access at every corner and at ss, -40 C, 1.62 V
+       (doc/crossings.rst), function and write_margin (macro bench),
+       flow_setup_slack at the slow, fast and cold Liberty corners
+   * - D2
+     - The macro bench clocked the flops from the bench supply and held no
+       clock tree, port buffers or wire capacitance, so the logic as built
+       was outside supply_ua (201.97 and 202.19 uA with the routed netlist
+       against 161.7 and 162.1 uA).
+     - Serious
+     - The routed netlist is in the macro bench, and its clock tree runs on
+       the macro supply. The energy budget of the access path is the next
+       work on the supply row.
+     - supply_current, pending with the routed figure
+   * - D3
+     - The power-down current is measured with the clock stopped, while the
+       chain toggles on every edge.
+     - Moderate
+     - Not changed here. aclk still runs in power-down. The next work on
+       the supply row gates the chain to accesses and gives both figures.
+     - powerdown_current (clock stopped, as stated in the README)
+   * - D4
+     - The drawn cell skews the power-up value (-2.12 mV, pu_qb weight
+       -1.035 against +1.000).
+     - Moderate
+     - Not changed here. It is the work on the signature quality.
+     - ones_fraction
+   * - D5
+     - model_agreement can't tell the model from a constant, and it missed
+       0.03 on two samples other than CI's.
+     - Serious
+     - Not changed here. It is the work on the signature quality.
+     - model_agreement
+   * - D6
+     - doc/crossings.rst was older than the clamp change and the model.
+     - Minor
+     - The crossings were run again on the routed logic with the clock-leaf
+       timing.
+     - doc/crossings.rst
+   * - D7
+     - A ready that stood high before reset cleared it gave a wake time of
+       -17.12 ns, which passed wake_time.
+     - Serious
+     - Each wake and each ready rise is measured in its own window from the
+       pattern, and a missing, negative or out-of-order time is an error.
+       The standby bench times the clamp from the release of reset and the
+       discharge from the DOWN edge.
+     - tests/test_macro.py (a ready high before the wake fails),
+       tests/test_standby.py, wake_time
+   * - E1
+     - An output delay of the register step against the clk pin asks the
+       flops for 0.90 ns from the pin, which no flop of the library meets
+       behind the clock tree.
+     - Serious
+     - The step is measured from aclk, which shares the registers' leaf,
+       and checked at ss_n40C_1v60 as well.
+     - flow_setup_slack (slow, fast and cold corners, one at a time)
+   * - E2
+     - A registered access strobe gives a burst one window, and starting it
+       after the register moves the cold read to about 4.1 ns.
+     - Serious
+     - No strobe. The chain launches from the clock leaf.
+     - macro bench signature errors, read at the cold point
+   * - E3
+     - The energy budget of the plan did not add up to the limit.
+     - Serious
+     - The next work on the supply row.
+     - supply_current, pending
+   * - E4
+     - Access registers without reset would leave ten outputs unknown in the
+       gate-level reset test.
+     - Serious
+     - The registers keep their reset.
+     - logic_reset
+   * - E5
+     - A forwarded clock port follows an unknown clock under reset.
+     - Serious
+     - aclk is the clock gated by aclk_run, a flop on the falling edge that
+       rst_n clears, and it is one of the outputs of the gate-level reset
+       test. The clock tree builder took the gate as a sink apart from the
+       registers (CTS-0011, "for macros") and gave it a branch of its own,
+       0.34 ns shorter than the registers' at ss_100C_1v60. flow/leaf.tcl
+       moves it onto the registers' leaf and removes that branch, and the
+       flow's log records the move.
+     - logic_reset, logic_bench (aclk against the cycle model), the flow's
+       4_1_cts.log and keel_paths reports
+   * - E6
+     - The power-down row can't be met with the clock running.
+     - Moderate
+     - The next work on the supply row gives the clock-running figure beside
+       the row's.
+     - powerdown_current
