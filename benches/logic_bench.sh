@@ -68,33 +68,45 @@ checks="$(read_figure "$work/rtl_tb.log" checks)"
 # ----------------------------------------------------------------------------
 # Gate-level reset and wake
 # ----------------------------------------------------------------------------
+# Both the netlist of make logic and the flow's routed netlist, which the
+# transistor benches simulate, with its clock tree and the aclk gate moved
+# onto the registers' leaf.
 
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/gl_tb.vvp" \
-    benches/logic/keel_logic_gl_tb.sv build/logic/keel_logic.v \
-    "$cell_models/primitives.v" "$cell_models/sky130_fd_sc_hd.v" \
-    >"$work/gl_compile.log" 2>&1 \
-    || fail "gate-level bench compile failed, see $work/gl_compile.log"
+routed=build/flow/results/sky130hd/keel_logic/base/6_final.v
+[ -f "$routed" ] || fail "no routed netlist $routed, run make routed first"
 
-timeout 600 vvp -n "$work/gl_tb.vvp" >"$work/gl_tb.log" 2>&1 \
-    || fail "gate-level bench did not finish, see $work/gl_tb.log"
-grep -q '^logic_gl_tb: done$' "$work/gl_tb.log" \
-    || fail "gate-level bench did not finish, see $work/gl_tb.log"
+unknown=0
+for pair in synthesised:build/logic/keel_logic.v routed:$routed; do
+    name="${pair%%:*}" netlist="${pair#*:}"
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/gl_$name.vvp" \
+        benches/logic/keel_logic_gl_tb.sv "$netlist" \
+        "$cell_models/primitives.v" "$cell_models/sky130_fd_sc_hd.v" \
+        >"$work/gl_${name}_compile.log" 2>&1 \
+        || fail "gate-level bench compile of the $name netlist failed, see $work/gl_${name}_compile.log"
 
-unknown="$(read_figure "$work/gl_tb.log" unknown_outputs)"
-ready_edges="$(read_figure "$work/gl_tb.log" ready_edges)"
-mode_cycles="$(read_figure "$work/gl_tb.log" mode_cycles)"
-[ -n "$unknown" ] || fail "no unknown output count in $work/gl_tb.log"
+    log="$work/gl_$name.log"
+    timeout 600 vvp -n "$work/gl_$name.vvp" >"$log" 2>&1 \
+        || fail "gate-level bench of the $name netlist did not finish, see $log"
+    grep -q '^logic_gl_tb: done$' "$log" \
+        || fail "gate-level bench of the $name netlist did not finish, see $log"
 
-# The wake half of the test only counts if the netlist reached READY and mode.
-# A wake of the wrong length is a failure of the netlist, counted with the rest.
-[ -n "$ready_edges" ] && [ "$ready_edges" -ge 0 ] \
-    || fail "gate-level wake never raised ready, see $work/gl_tb.log"
-[ -n "$mode_cycles" ] && [ "$mode_cycles" -gt 0 ] \
-    || fail "gate-level wake never set mode, see $work/gl_tb.log"
-if [ "$ready_edges" != "3" ]; then
-    echo "logic_bench: gate-level wake gave ready $ready_edges edges after wake, expected 3" >&2
-    failures=$((failures + 1))
-fi
+    found="$(read_figure "$log" unknown_outputs)"
+    ready_edges="$(read_figure "$log" ready_edges)"
+    mode_cycles="$(read_figure "$log" mode_cycles)"
+    [ -n "$found" ] || fail "no unknown output count in $log"
+    unknown=$((unknown + found))
+
+    # The wake half of the test only counts if the netlist reached READY and mode.
+    # A wake of the wrong length is a failure of the netlist, counted with the rest.
+    [ -n "$ready_edges" ] && [ "$ready_edges" -ge 0 ] \
+        || fail "gate-level wake of the $name netlist never raised ready, see $log"
+    [ -n "$mode_cycles" ] && [ "$mode_cycles" -gt 0 ] \
+        || fail "gate-level wake of the $name netlist never set mode, see $log"
+    if [ "$ready_edges" != "3" ]; then
+        echo "logic_bench: gate-level wake of the $name netlist gave ready $ready_edges edges after wake, expected 3" >&2
+        failures=$((failures + 1))
+    fi
+done
 
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"

@@ -38,6 +38,11 @@ set_input_delay  -clock clk -min 1.0 $inputs
 
 set_load 0.010 [all_outputs]
 
+# aclk drives only the first inverter of keel_timing, about 3 fF with its
+# wire. The 10 fF of the other outputs would delay aclk and flatter the
+# register step.
+set_load 0.003 [get_ports aclk]
+
 # Access outputs against the analog budget
 # The chain opens its window from aclk, so the registers must settle within
 # the register step of the read budget after aclk. The outputs of one access

@@ -35,21 +35,40 @@ if {$register_clock == "NULL"} {
 set leaf [$register_clock getNet]
 
 # Gate behind aclk
+# It must be the two-input AND of the clock and aclk_run, the flop that reset
+# clears. Anything else (a buffer on aclk, a resynthesised gate) stops the
+# flow, because moving its input could bypass the gate.
 set aclk_port [$block findBTerm aclk]
 if {$aclk_port == "NULL"} { keel_fail "no port aclk" }
 set gate_output [keel_driver [$aclk_port getNet]]
 if {$gate_output == ""} { keel_fail "aclk has no driver" }
 set gate [$gate_output getInst]
+set gate_master [[$gate getMaster] getName]
+if {![string match "sky130_fd_sc_hd__and2_*" $gate_master]} {
+  keel_fail "aclk is driven by $gate_master ([$gate getName]), not by the and2 gate"
+}
 set gate_clock ""
+set gate_enable ""
 foreach iterm [$gate getITerms] {
   if {![$iterm isInputSignal] || [$iterm getNet] == "NULL"} { continue }
-  if {[[$iterm getNet] getSigType] == "CLOCK"} { set gate_clock $iterm }
+  set source [keel_driver [$iterm getNet]]
+  if {$source != "" && [[$source getMTerm] getName] == "Q"} {
+    set gate_enable $iterm
+  } else {
+    set gate_clock $iterm
+  }
 }
+if {$gate_enable == ""} { keel_fail "the aclk gate [$gate getName] has no flop on its enable" }
 if {$gate_clock == ""} { keel_fail "the aclk gate [$gate getName] has no clock input" }
+if {[[$gate_clock getNet] getSigType] != "CLOCK"} {
+  keel_fail "the aclk gate's input [[$gate_clock getNet] getName] is not a clock net"
+}
 
 # Move the gate and drop its branch
 set branch [$gate_clock getNet]
-if {[$branch getName] != [$leaf getName]} {
+if {[$branch getName] == [$leaf getName]} {
+  puts "leaf.tcl: [$gate getName] already on [$leaf getName]"
+} else {
   $gate_clock disconnect
   $gate_clock connect $leaf
   puts "leaf.tcl: [$gate getName]/[[$gate_clock getMTerm] getName] moved from [$branch getName] to [$leaf getName]"

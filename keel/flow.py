@@ -45,6 +45,23 @@ def antenna_violations(text):
 
 
 # ----------------------------------------------------------------------------
+# Clock leaf of aclk
+# ----------------------------------------------------------------------------
+
+LEAF_MOVED = re.compile(r"^leaf\.tcl: (\S+)/(\w+) moved from (\S+) to (\S+)\s*$", re.MULTILINE)
+LEAF_KEPT = re.compile(r"^leaf\.tcl: (\S+) already on (\S+)\s*$", re.MULTILINE)
+
+
+def aclk_leaf(text):
+    """The clock net that the aclk gate ends on, from flow/leaf.tcl's line in the clock tree log."""
+    moved = LEAF_MOVED.findall(text)
+    kept = LEAF_KEPT.findall(text)
+    if len(moved) + len(kept) != 1:
+        raise FlowError("the clock tree log does not say once where flow/leaf.tcl put the aclk gate")
+    return moved[0][3] if moved else kept[0][1]
+
+
+# ----------------------------------------------------------------------------
 # Slack
 # ----------------------------------------------------------------------------
 
@@ -144,6 +161,7 @@ def figures(work, design, platform, corners, variant="base"):
         except FlowError as error:
             raise FlowError(f"{path}: {error}") from None
 
+    parsed(aclk_leaf, logs / "4_1_cts.log")
     routing = parsed(route_violations, logs / "5_2_route.log")
     antennas = parsed(antenna_violations, logs / "6_report.log")
     return {

@@ -14,18 +14,19 @@
 * stages run 14 to 24 % faster at sf.
 
 * release and open
-* The chain starts at aclk, the access registers' own clock leaf, so the
-* address settles about 0.2 ns after aclk at every corner. Short channels
-* here track the registers and open the window about 0.5 ns after the
-* address at ss, -40 C, 1.62 V.
+* The chain starts at aclk, the access registers' own clock leaf, and the
+* registers settle about 0.25 ns after it at ss, -40 C, 1.62 V. release
+* comes two short stages after aclk, and open two 0.4 um stages later, about
+* 0.45 ns after rd and wr have settled there, because the read and write
+* gating below acts at open.
 xd1_pu  d1          clk         vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd1_pd  d1          clk         vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2_pu  release     d1          vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2_pd  release     d1          vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_pu  d3          release     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_pd  d3          release     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_pu  open        d3          vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_pd  open        d3          vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_pu  d3          release     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_pd  d3          release     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_pu  open        d3          vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_pd  open        d3          vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * read pulse
 xd5_pu  d5          open        vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -146,12 +147,16 @@ xsae_pu   sae        sae_n       vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l
 xsae_pd   sae        sae_n       vss        vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * write enable, 8 fF of write drivers and wire
+* pre_n is an input too, so the write driver never pulls a data line against
+* the slice's precharge.
 xwen_n_pa wen_n      open        vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwen_n_pb wen_n      write       vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwen_n_pc wen_n      restore_n   vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwen_n_na wen_n      open        wen_n_mid1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xwen_n_nb wen_n_mid1 write       wen_n_mid2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xwen_n_nc wen_n_mid2 restore_n   vss        vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xwen_n_pd wen_n      pre_n       vdd        vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwen_n_na wen_n      open        wen_n_mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwen_n_nb wen_n_mid1 write       wen_n_mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwen_n_nc wen_n_mid2 restore_n   wen_n_mid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwen_n_nd wen_n_mid3 pre_n       vss        vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwen_pu   wen        wen_n       vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 xwen_pd   wen        wen_n       vss        vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 

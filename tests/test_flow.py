@@ -18,6 +18,7 @@ def work_tree(root, setup=None, hold=None):
     reports = root / "reports" / "sky130hd" / "keel_logic" / "base"
     logs.mkdir(parents=True)
     reports.mkdir(parents=True)
+    shutil.copy(CASES / "flow_cts.log", logs / "4_1_cts.log")
     shutil.copy(CASES / "flow_route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "flow_report.log", logs / "6_report.log")
     shutil.copy(CASES / "flow_final.sdc", reports / "keel_final.sdc")
@@ -97,6 +98,26 @@ def test_garbled_derate_fails(line):
 
 
 # ----------------------------------------------------------------------------
+# Clock leaf of aclk
+# ----------------------------------------------------------------------------
+
+def test_aclk_leaf_after_the_move():
+    assert flow.aclk_leaf((CASES / "flow_cts.log").read_text()) == "clknet_1_0__leaf_clk_regs"
+
+
+def test_aclk_leaf_already_there():
+    assert flow.aclk_leaf("leaf.tcl: _32_ already on clknet_1_1__leaf_clk_regs\n") == "clknet_1_1__leaf_clk_regs"
+
+
+@pytest.mark.parametrize("text", ["", "[INFO CTS-0018]     Created 2 clock buffers.\n",
+                                  "leaf.tcl: _32_/A moved from a to b\nleaf.tcl: _33_ already on b\n",
+                                  "leaf.tcl: _32_/A moved from a\n"])
+def test_missing_or_garbled_leaf_line_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.aclk_leaf(text)
+
+
+# ----------------------------------------------------------------------------
 # Whole run
 # ----------------------------------------------------------------------------
 
@@ -116,7 +137,8 @@ def test_worst_corner_in_both_orders(tmp_path):
             assert found["hold_slack_ns"] == pytest.approx(0.2)
 
 
-@pytest.mark.parametrize("missing", ["logs/sky130hd/keel_logic/base/5_2_route.log",
+@pytest.mark.parametrize("missing", ["logs/sky130hd/keel_logic/base/4_1_cts.log",
+                                     "logs/sky130hd/keel_logic/base/5_2_route.log",
                                      "logs/sky130hd/keel_logic/base/6_report.log",
                                      "reports/sky130hd/keel_logic/base/keel_hold_fast.rpt",
                                      "reports/sky130hd/keel_logic/base/keel_final.sdc"])
