@@ -456,3 +456,42 @@ moved the write margin from 76.3 to 74.4 %, gear integration, a 1 Tohm shunt
 on every node, abstol of 0.1 nA and trtol of 14 saved at most 1 %, and chgtol
 of 1 pC ran slower. None was kept. The cause of the cold corners' cost was not
 found, and the bench stays over its budget.
+
+18. The read window raced the routed registers
+==============================================
+
+keel_timing started its chain at the macro's clk pin, while rd, wr, row,
+col and dq came from flops behind the flow's clock tree and port buffers,
+which no bench simulated. The flow's timer put those outputs 1.69 to 1.78 ns
+after the clk pin at ss_100C_1v60, past the window that the chain opened, and
+its constraints would have accepted 7.8 ns.
+
+The chain now starts at aclk, the clock leaf of the access registers gated
+by aclk_run, a flop on the falling edge that rst_n clears. The clock tree
+builder takes the gate as a sink apart from the registers and gave it a
+branch of its own, 0.34 ns shorter than theirs at ss_100C_1v60, so
+flow/leaf.tcl moves the gate onto the leaf of the register behind row[0]
+once the tree is built and removes that branch. The flow's constraints time
+rd, wr, row, col and dq against aclk with a register step of 1.10 ns. Only
+the inputs get port buffers, because a buf_2 on each output added 0.27 ns to
+the step, and timing-driven placement is off, because it starts by removing
+the buffer that keeps clear apart from clamp. With the host's inputs at 1.0
+to 2.0 ns after the edge, the routed netlist holds 15 buf_2 input buffers
+and one hold delay (on rst_n), where the earlier flow added 33
+clkdlybuf4s15_1 port buffers and 16 dlygate4sd3_1 hold delays. The flow's own report times its corners in
+one session, where aclk takes another corner's latency, so the slack is
+taken by flow/slack.tcl one corner at a time.
+
+The front of the chain had long channels (0.5 and 0.3 um) so that it
+followed the registers from the clk pin. Started at aclk, it read in 3.82 ns
+at ss, -40 C, 1.62 V with the window opening 1.06 ns after the address had
+settled (read deck of ``signoff sim`` at ss_105C_1v62 with temp=-40, run
+again with the chain's taps saved). With all four front stages at 0.15 um
+the read took 3.24 ns, but open rose only 0.17 ns after rd, and the read and
+write gating act at open (design review F1). The two stages after release are
+now 0.4 um long, so that open rises 0.50 ns after rd and col_en 0.88 ns after
+row and col at that point, and wen also waits for precharge to be off
+(design review F3). The read then takes 3.61 ns there, and 1.61 to 3.54 ns at
+the five corners (``signoff sim`` of bench read, routed logic, extracted
+column and slice), within the 4.0 ns limit but 0.21 ns over the design
+target of 3.4 ns at the slowest point.

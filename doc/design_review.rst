@@ -338,3 +338,50 @@ The findings, their severity and their fixes are listed below.
      - The next work on the supply row gives the clock-running figure beside
        the row's.
      - powerdown_current
+   * - F1
+     - With every front stage of the chain at 0.15 um, open rose 0.17 ns
+       after rd at ss, -40 C, 1.62 V, while the read and write gating acts
+       at open, so a wr still high from the write before could open a
+       write window on the next address. The register step of 1.10 ns in
+       the constraints no longer bounded that chain.
+     - Serious
+     - open comes two 0.4 um stages after release, 0.50 ns after rd and
+       0.88 ns before col_en needs the address there (design note 18). The
+       aclk load of F2 brings the setup slack on aclk to 0.23 to 0.24 ns at
+       the slow and cold corners, so an output buffer of 0.27 ns fails the
+       flow.
+     - read and macro benches (alternating writes and reads at every
+       corner), flow_setup_slack
+   * - F2
+     - The constraints loaded aclk with 10 fF like the other outputs, while
+       it drives about 3 fF, which delayed aclk and flattered the setup
+       slack by 0.14 to 0.16 ns.
+     - Moderate
+     - aclk is loaded with 3 fF.
+     - flow_setup_slack
+   * - F3
+     - The shorter front let wen rise before the slices' precharge was off,
+       so the write driver pulled a data line against the precharge for
+       0.2 to 0.3 ns of every write.
+     - Moderate
+     - pre_n is a fourth input of the wen gate.
+     - macro bench (write_margin, function, supply_ua)
+   * - F4
+     - flow/leaf.tcl took whatever drove the aclk port as the gate, so a
+       buffer on aclk would have been moved onto the leaf and the gate
+       removed, leaving aclk ungated, and nothing checked the result.
+     - Moderate
+     - leaf.tcl stops the flow unless aclk is driven by an and2 whose other
+       input is a flop, keel/flow.py fails unless the clock tree log says
+       once where the gate went, and the gate-level reset test also runs on
+       the flow's routed netlist.
+     - flow bench, logic_reset, tests/test_flow.py
+   * - F5
+     - The flow times its three corners in one session, where aclk takes
+       another corner's latency, so its own repair after the move reported
+       12 false setup violations and would not repair a real one.
+     - Minor
+     - Not changed. The slack is judged one corner at a time by
+       flow/slack.tcl, and a real violation fails flow_setup_slack, where
+       the constraints or the netlist must then be mended.
+     - flow_setup_slack
