@@ -147,7 +147,8 @@ test: all
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI
 # ----------------------------------------------------------------------------
-# Each block's shortest bench at ss, -40 C, 1.62 V and at ff, 105 C, 1.62 V.
+# Each block's shortest bench at ss, -40 C, 1.62 V and at ff, 105 C, 1.62 V,
+# and the whole macro's writes and reads at the cold point.
 # The results go under build/signoff/crossing_*, and doc/crossings.rst
 # records them.
 
@@ -164,7 +165,9 @@ crossings: all
 		done; \
 		signoff sim -j $(JOBS) signoff/keel.toml signature $$where --samples 2 --out build/signoff/crossing_signature_$$point || status=1; \
 		signoff sim -j $(JOBS) signoff/keel.toml sense $$where --samples 20 --out build/signoff/crossing_sense_$$point || status=1; \
-	done; exit $$status
+	done; \
+	signoff sim -j $(JOBS) signoff/keel.toml macro $(COLD) --samples 1 --out build/signoff/crossing_macro_cold || status=1; \
+	exit $$status
 
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }

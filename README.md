@@ -2,7 +2,7 @@
 
 KEEL is a 16 x 16 SRAM hard macro in SKY130 for the secure-boot block of an accelerator. Its six-transistor cells are clamped to ground in power-down, so at every wake each cell settles from its own device mismatch, and the array yields a 256-bit power-up signature for device authentication (the memory-in-logic PUF of "MeLPUF: Memory-in-Logic PUF Structures for Low-Overhead IC Authentication"). Once the host has read the signature and set functional mode, the same array serves as 64 words of 4 bits.
 
-Every analog block is a hand-written ngspice subcircuit on sky130_fd_pr__nfet_01v8 and pfet_01v8. The bit column and the read-write slice are drawn with klayout.db (layout/keel_layout.py), pass DRC and LVS, and every bench simulates their extraction. The header, predecoder and timing stay schematics with estimated wire loads. The sequencer and the input registers are SystemVerilog, synthesised to sky130_fd_sc_hd and simulated at transistor level with the array. The kit's stock OpenROAD flow places and routes the same netlist, adding its own buffers and hold delays (`make flow`, flow/run_flow.sh), and times it at the slow and fast Liberty corners with a 5 % derate.
+Every analog block is a hand-written ngspice subcircuit on sky130_fd_pr__nfet_01v8 and pfet_01v8. The bit column and the read-write slice are drawn with klayout.db (layout/keel_layout.py), pass DRC and LVS, and every bench simulates their extraction. The header, predecoder and timing stay schematics with estimated wire loads. The sequencer and the input registers are SystemVerilog, synthesised to sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow (flow/run_flow.sh). Every transistor bench that holds the logic simulates the flow's routed netlist with its clock tree, input buffers and each net's extracted capacitance (keel/routed.py), so the clock tree draws from the macro's supply. keel_timing starts its access pulses at aclk, the clock leaf of the access registers, and the flow times the registers' outputs against aclk at the slow, fast and cold Liberty corners with a 5 % derate.
 
 keel/model.py predicts each cell's power-up value as the sign of a weighted sum of its six threshold shifts plus a skew, with weights and skew from dies simulated without mismatch at each supply and temperature, and is held to the transistors' flip fraction of the same dies. A thermal bench estimates from .noise how often noise reverses a cell's value.
 
@@ -112,7 +112,7 @@ The project needs these tools, which are not Python packages:
 | KLayout, Magic and Netgen | Layout drawing (klayout.db), DRC, LVS and extraction through signoff |
 | sky130A kit under $PDK_ROOT | Device models and standard cells |
 
-Python packages are pinned in requirements.txt (numpy, scipy, pytest, klayout), and `make` installs them. `make flow` runs the logic's OpenROAD flow alone, `make routed` writes its routed netlist as a SPICE subcircuit with one capacitor to vss for each routed net (keel/routed.py), and `make plots` draws the datasheet's plots from a run's folders (it installs matplotlib). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
+Python packages are pinned in requirements.txt (numpy, scipy, pytest, klayout), and `make` installs them. `make` runs the logic's OpenROAD flow (`make flow` alone) and writes its routed netlist as a SPICE subcircuit with one capacitor to vss for each routed net (`make routed`, keel/routed.py) before any bench runs, and `make plots` draws the datasheet's plots from a run's folders (it installs matplotlib). `make crossings` runs each block's shortest bench, and the macro bench at the cold point, at the crossings of the specification's ranges, outside CI.
 
 ## 5. CPU time
 
