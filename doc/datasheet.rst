@@ -151,8 +151,10 @@ took 48.3 to 48.6 ns (bench macro, section 4).
 3.2 Access cycles
 -----------------
 
-A read starts at the rising edge of clk. keel_timing releases precharge and
-raises col_en, which opens the mux legs of the selected column select and,
+A read starts at the rising edge of clk. The access registers and keel_timing
+share one leaf of the logic's clock tree: the registers take the address and
+data from it, and aclk, the same leaf gated by a flop that reset clears,
+starts the chain. keel_timing releases precharge and raises col_en, which opens the mux legs of the selected column select and,
 through the same column decoder, the local wordline of the addressed row and
 select. Each row has four local wordlines, one a select, so an access opens
 only the four cells of its word and the other bitlines of the row stay
@@ -178,7 +180,48 @@ one access time after the read's clock edge and holds through the write.
    dout       XXXXXXXXX< A                  >
 
 
-3.3 Physical
+3.3 Input timing
+----------------
+
+Inputs are sampled by the routed logic's registers behind its clock tree, so
+each must be stable from a setup time before the rising edge of clk at the
+macro's pin to a hold time after it. The table below gives the largest of
+each over the slow (ss_100C_1v60), cold (ss_n40C_1v60) and fast
+(ff_n40C_1v95) Liberty corners, with the 5 % derate and the clock
+uncertainty of the constraints (flow/slack.tcl on the routed netlist of
+``make flow``). A negative setup time lets the input change after the edge.
+rst_n is released on the falling edge, where its setup time lies 0.77 ns
+before the falling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Setup (ns)
+     - Hold (ns)
+   * - addr[5:0], din[3:0]
+     - 0.080
+     - 0.662
+   * - ce
+     - 0.300
+     - 0.337
+   * - we
+     - 0.236
+     - 0.530
+   * - func
+     - 0.376
+     - 0.382
+   * - wake
+     - 1.265
+     - 0.330
+   * - rst_n, release
+     - 5.770
+     - 0.295
+
+The testbenches drive every input 2.0 ns after the edge, and the flow's
+constraints take the host's inputs to change 1.0 to 2.0 ns after it.
+
+3.4 Physical
 ------------
 
 The bit column and the read-write slice are drawn with klayout.db
