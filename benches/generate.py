@@ -175,6 +175,33 @@ def cell_conditions(array):
     return lines
 
 
+def hold(name, node, high):
+    """A switch that holds `node` at VDD or ground until 5 ps."""
+    return f"shold_{name} {node} {'vddb' if high else 0} hold 0 keel_hold"
+
+
+def cell_holds(array):
+    """Holds for both nodes of every cell of the array instance at read_cells()."""
+    lines = []
+    for row, values in enumerate(read_cells()):
+        for column, high in enumerate(values):
+            for side, level in (("q", high), ("qb", not high)):
+                node = signature.cell_node(f"{array}.xcol{column}", row, side, DRAWN)
+                lines.append(hold(f"{row}_{column}{side}", node, level))
+    return lines
+
+
+def slice_holds(array):
+    """Holds for the output latches, dout low, and for the data lines, precharged."""
+    lines = []
+    for bit in range(4):
+        for side, level in (("q", False), ("qb", True)):
+            node = f"{array}.xslice{bit}.xsense{'_' if DRAWN else '.'}{side}"
+            lines.append(hold(f"latch{bit}{side}", node, level))
+        lines += [hold(f"{line}{bit}", f"{array}.{line}{bit}", True) for line in ("dl", "dlb")]
+    return lines
+
+
 def access_path(supply):
     """Logic, timing, decode and array with the header held on, their loads and the clock."""
     return ["xlogic clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3",
@@ -207,12 +234,18 @@ def read_deck():
               "vbench  vddb  0 {vdd}", "",
               "* logic, timing, decode and array; the sequencer wakes, the header is held on",
               *access_path({name: "vdd" for name in ENERGY_SUPPLIES}),
-              "* inputs", *inputs(steps), "", "* cells"]
-    lines += cell_conditions("xarray")
+              "* inputs", *inputs(steps), "",
+              "* cells, output latches and data lines",
+              "* Switches hold them through the operating point and open at 5 ps. With",
+              "* .ic instead, ngspice clears the matrix row of every preset node on each",
+              "* iteration of the operating point, about 0.4 s an iteration for the cells.",
+              "* The output latches and the data lines, with their cross-coupled pull-ups,",
+              "* have no single DC state before the first read, so they are held too.",
+              "vhold hold 0 pwl(0 1 10p 0)",
+              ".model keel_hold sw vt=0.5 vh=0 ron=1 roff=1e15",
+              *cell_holds("xarray"), *slice_holds("xarray")]
     lines += ["", f".tran 0.5n {stop:g}n", "",
-              "* The operating point comes from a 5 ns transient, because gmin stepping",
-              "* through the preset cells took up to four fifths of the run.",
-              ".control", "optran 0 0 0 50p 5n 0", "set wr_singlescale", "set wr_vecnames",
+              ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata read.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) "
               + " ".join(f"v({name})" for name in access.plotted_vectors()), ".endc", "", ".end"]
     return lines
