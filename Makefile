@@ -166,7 +166,7 @@ crossings: all
 		signoff sim -j $(JOBS) signoff/keel.toml signature $$where --samples 2 --out build/signoff/crossing_signature_$$point || status=1; \
 		signoff sim -j $(JOBS) signoff/keel.toml sense $$where --samples 20 --out build/signoff/crossing_sense_$$point || status=1; \
 	done; \
-	signoff sim -j $(JOBS) signoff/keel.toml macro $(COLD) --samples 1 --out build/signoff/crossing_macro_cold || status=1; \
+	signoff sim -j $(JOBS) signoff/keel.toml macro $(COLD) --samples 2 --out build/signoff/crossing_macro_cold || status=1; \
 	exit $$status
 
 check-pdk:
