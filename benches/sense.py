@@ -7,6 +7,9 @@
 # of the group's columns is given the threshold shift printed by the reads,
 # and both shifts are compared before the offset is used. The trim path's
 # switches pass static levels, so their own draws do not enter the offset.
+# A command bench's netlist holds only the cells that the bench lists, so the
+# routed keel_logic is written into the reads deck here. The kit cells that it
+# calls must stand in the bench's cell list.
 
 import os
 import re
@@ -22,6 +25,7 @@ from keel import sense  # noqa: E402
 READS = ROOT / "benches" / "sense.sp"
 TRIM = ROOT / "benches" / "sense_trim.sp"
 LEVELS = [ROOT / "spice" / "keel_column.spice", ROOT / "spice" / "keel_rwslice.spice"]
+ROUTED = ROOT / "build" / "routed" / "keel_logic.spice"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 # trim instance and its twin in the read netlist
@@ -74,7 +78,25 @@ def levels(cells):
     return [path for path in LEVELS if path.stem not in cells]
 
 
-def simulate(folder, name, head, netlist, deck, commands):
+def routed_logic(cells):
+    """The routed keel_logic netlist, once every cell that it calls is in the netlist."""
+    if not ROUTED.is_file():
+        raise SystemExit(f"sense: {ROUTED} is missing; make routed writes it")
+    text = ROUTED.read_text()
+    try:
+        called = sense.called(text, "keel_logic")
+    except sense.SenseError as error:
+        raise SystemExit(f"sense: {ROUTED}: {error}") from None
+    if "keel_logic" in cells:
+        raise SystemExit("sense: the netlist already defines keel_logic")
+    missing = [cell for cell in called if cell not in cells]
+    if missing:
+        raise SystemExit(f"sense: {ROUTED} calls {', '.join(missing)}, "
+                         "which the bench's cell list in signoff/keel.toml must name")
+    return text
+
+
+def simulate(folder, name, head, netlist, deck, commands, extra=""):
     """Run a deck with commands put first in its control block. Returns the log's text."""
     own = levels(sense.subcircuits(netlist.read_text()))
     lines = flat_nodes(body(deck), sense.subcircuits(netlist.read_text()))
@@ -82,7 +104,7 @@ def simulate(folder, name, head, netlist, deck, commands):
     lines[start:start] = commands
     path = folder / f"{name}.sp"
     path.write_text("\n".join([f"* sense {name}", head, f'.include "{netlist}"',
-                               *[f'.include "{level}"' for level in own], *lines, ".end", ""]))
+                               *[f'.include "{level}"' for level in own], extra, *lines, ".end", ""]))
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         # Line buffering keeps a note on stderr out of the middle of a printed value.
@@ -101,10 +123,11 @@ def main():
     cells = sense.subcircuits(netlist.read_text())
     cells.update(sense.subcircuits("\n".join(path.read_text() for path in levels(cells))))
     twins = pairs(cells)
+    logic = routed_logic(cells)
 
     # reads, and the threshold shifts of the twins
     shown = ["set numdgt=17", *[f"print @{device}[delvto]" for device in twins.values()]]
-    read_text = simulate(folder, "reads", head, netlist, READS, shown)
+    read_text = simulate(folder, "reads", head, netlist, READS, shown, logic)
 
     try:
         reads = sense.figures(read_text, ["swing1_mv", "swing0_mv", "sense_delay_ns"])

@@ -8,66 +8,83 @@ KEEL sense margin: reads of group 0
 .include ../spice/keel_rwslice.spice
 
 * ----------------------------------------------------------------------------
-* Supply
+* Supplies
 * ----------------------------------------------------------------------------
 
-vsupply vdd 0 {vdd}
+vsupply vdd  0 {vdd}
+vbench  vddb 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Clock and registers
+* Clock and inputs
 * ----------------------------------------------------------------------------
 
-* clock rises at 2 and 12 ns
-vclk     clk_src    0 pulse(0 {vdd} 1.95n 0.1n 0.1n 4.9n 10n)
-vrst_n   rst_n_src  0 pwl(0 0  0.45n 0  0.55n {vdd})
-vready   ready_src  0 dc {vdd}
+* The clock starts high, as after a rising edge at 0 ns, and rises again at
+* 10 ns and every 10 ns after. Every input changes 2 ns after a rising edge,
+* as the flow's input delay allows, rst_n included.
+vclk     clk_in     0 pulse({vdd} 0 4.95n 0.1n 0.1n 4.9n 10n)
+xbuf_clk clk_in     0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
 
-* word 33 (row 8, column 1) at 2 ns, word 26 (row 6, column 2) at 12 ns
-vrd      rd_src     0 dc {vdd}
-vwr      wr_src     0 dc 0
-vrow0    row0_src   0 dc 0
-vrow1    row1_src   0 pwl(0 0  6.95n 0  7.05n {vdd})
-vrow2    row2_src   0 pwl(0 0  6.95n 0  7.05n {vdd})
-vrow3    row3_src   0 pwl(0 {vdd}  6.95n {vdd}  7.05n 0)
-vcol0    col0_src   0 pwl(0 {vdd}  6.95n {vdd}  7.05n 0)
-vcol1    col1_src   0 pwl(0 0  6.95n 0  7.05n {vdd})
+* reset released at 2 ns, wake sampled in DOWN at 20 ns, READY from 50 ns
+vrst_n   rst_n_in   0 pwl(0 0  2n 0  2.1n {vdd})
+vwake    wake_in    0 pwl(0 0  12n 0  12.1n {vdd})
 
-xbuf_clk   clk_src   0 0 vdd vdd clk     sky130_fd_sc_hd__buf_2
-xbuf_rst_n rst_n_src 0 0 vdd vdd rst_n   sky130_fd_sc_hd__buf_2
-xbuf_ready ready_src 0 0 vdd vdd ready   sky130_fd_sc_hd__buf_2
-xbuf_rd    rd_src    0 0 vdd vdd rd_d    sky130_fd_sc_hd__buf_2
-xbuf_wr    wr_src    0 0 vdd vdd wr_d    sky130_fd_sc_hd__buf_2
-xbuf_row0  row0_src  0 0 vdd vdd row0_d  sky130_fd_sc_hd__buf_2
-xbuf_row1  row1_src  0 0 vdd vdd row1_d  sky130_fd_sc_hd__buf_2
-xbuf_row2  row2_src  0 0 vdd vdd row2_d  sky130_fd_sc_hd__buf_2
-xbuf_row3  row3_src  0 0 vdd vdd row3_d  sky130_fd_sc_hd__buf_2
-xbuf_col0  col0_src  0 0 vdd vdd col0_d  sky130_fd_sc_hd__buf_2
-xbuf_col1  col1_src  0 0 vdd vdd col1_d  sky130_fd_sc_hd__buf_2
+* word 33 (row 8, column 1) at 60 ns, word 26 (row 6, column 2) at 70 ns
+vce      ce_in      0 pwl(0 0  52n 0  52.1n {vdd}  72n {vdd}  72.1n 0)
+vaddr0   addr0_in   0 pwl(0 0  52n 0  52.1n {vdd}  62n {vdd}  62.1n 0)
+vaddr1   addr1_in   0 pwl(0 0  62n 0  62.1n {vdd})
+vaddr3   addr3_in   0 pwl(0 0  62n 0  62.1n {vdd})
+vaddr4   addr4_in   0 pwl(0 0  62n 0  62.1n {vdd})
+vaddr5   addr5_in   0 pwl(0 0  52n 0  52.1n {vdd}  62n {vdd}  62.1n 0)
 
-xreg_rd    clk rd_d    rst_n 0 0 vdd vdd rd    sky130_fd_sc_hd__dfrtp_1
-xreg_wr    clk wr_d    rst_n 0 0 vdd vdd wr    sky130_fd_sc_hd__dfrtp_1
-xreg_row0  clk row0_d  rst_n 0 0 vdd vdd row0  sky130_fd_sc_hd__dfrtp_1
-xreg_row1  clk row1_d  rst_n 0 0 vdd vdd row1  sky130_fd_sc_hd__dfrtp_1
-xreg_row2  clk row2_d  rst_n 0 0 vdd vdd row2  sky130_fd_sc_hd__dfrtp_1
-xreg_row3  clk row3_d  rst_n 0 0 vdd vdd row3  sky130_fd_sc_hd__dfrtp_1
-xreg_col0  clk col0_d  rst_n 0 0 vdd vdd col0  sky130_fd_sc_hd__dfrtp_1
-xreg_col1  clk col1_d  rst_n 0 0 vdd vdd col1  sky130_fd_sc_hd__dfrtp_1
+xbuf_rst_n rst_n_in 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
+xbuf_wake  wake_in  0 0 vddb vddb wake  sky130_fd_sc_hd__buf_2
+xbuf_ce    ce_in    0 0 vddb vddb ce    sky130_fd_sc_hd__buf_2
+xbuf_addr0 addr0_in 0 0 vddb vddb addr0 sky130_fd_sc_hd__buf_2
+xbuf_addr1 addr1_in 0 0 vddb vddb addr1 sky130_fd_sc_hd__buf_2
+xbuf_addr3 addr3_in 0 0 vddb vddb addr3 sky130_fd_sc_hd__buf_2
+xbuf_addr4 addr4_in 0 0 vddb vddb addr4 sky130_fd_sc_hd__buf_2
+xbuf_addr5 addr5_in 0 0 vddb vddb addr5 sky130_fd_sc_hd__buf_2
+
+* inputs held low
+xbuf_func  0        0 0 vddb vddb func  sky130_fd_sc_hd__buf_2
+xbuf_we    0        0 0 vddb vddb we    sky130_fd_sc_hd__buf_2
+xbuf_addr2 0        0 0 vddb vddb addr2 sky130_fd_sc_hd__buf_2
+xbuf_din0  0        0 0 vddb vddb din0  sky130_fd_sc_hd__buf_2
+xbuf_din1  0        0 0 vddb vddb din1  sky130_fd_sc_hd__buf_2
+xbuf_din2  0        0 0 vddb vddb din2  sky130_fd_sc_hd__buf_2
+xbuf_din3  0        0 0 vddb vddb din3  sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Logic
+* ----------------------------------------------------------------------------
+
+* The routed keel_logic is added to the deck by benches/sense.py. Its
+* sequencer outputs other than ready are loaded and left unused, because the
+* header is held on.
+xlogic clk rst_n wake func ce we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
++ soft_unused main_unused clamp_unused clear_unused ready mode rd wr row0 row1 row2 row3 col0 col1
++ dq0 dq1 dq2 dq3 aclk vdd 0 keel_logic
+
+csoft_unused  soft_unused  0 5f
+cmain_unused  main_unused  0 5f
+cclamp_unused clamp_unused 0 5f
+cclear_unused clear_unused 0 5f
+cmode         mode         0 5f
 
 * ----------------------------------------------------------------------------
 * Held levels
 * ----------------------------------------------------------------------------
 
-xbuf_soft  vdd 0 0 vdd vdd soft_en sky130_fd_sc_hd__buf_2
-xbuf_main  vdd 0 0 vdd vdd main_en sky130_fd_sc_hd__buf_2
-xbuf_clamp 0   0 0 vdd vdd clamp   sky130_fd_sc_hd__buf_2
-xbuf_clear 0   0 0 vdd vdd clear   sky130_fd_sc_hd__buf_2
-xbuf_din   0   0 0 vdd vdd din     sky130_fd_sc_hd__buf_2
+xbuf_soft  vddb 0 0 vddb vddb soft_en sky130_fd_sc_hd__buf_2
+xbuf_main  vddb 0 0 vddb vddb main_en sky130_fd_sc_hd__buf_2
+xbuf_clamp 0    0 0 vddb vddb clamp   sky130_fd_sc_hd__buf_2
+xbuf_clear 0    0 0 vddb vddb clear   sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Timing, decode and header
 * ----------------------------------------------------------------------------
 
-xtiming clk rd wr ready pre_n col_en sae wen vdd 0 keel_timing
+xtiming aclk rd wr ready pre_n col_en sae wen vdd 0 keel_timing
 
 xpredecoder row0 row1 row2 row3 col0 col1 col_en clear
 + wl0_0 wl0_1 wl0_2 wl0_3 wl1_0 wl1_1 wl1_2 wl1_3 wl2_0 wl2_1 wl2_2 wl2_3 wl3_0 wl3_1 wl3_2 wl3_3
@@ -101,10 +118,10 @@ xcol13 wl0_1 wl1_1 wl2_1 wl3_1 wl4_1 wl5_1 wl6_1 wl7_1 wl8_1 wl9_1 wl10_1 wl11_1
 xcol14 wl0_2 wl1_2 wl2_2 wl3_2 wl4_2 wl5_2 wl6_2 wl7_2 wl8_2 wl9_2 wl10_2 wl11_2 wl12_2 wl13_2 wl14_2 wl15_2 pre_n sel2 sel_n2 bl14 blb14 dl3 dlb3 vdda vdd 0 keel_column
 xcol15 wl0_3 wl1_3 wl2_3 wl3_3 wl4_3 wl5_3 wl6_3 wl7_3 wl8_3 wl9_3 wl10_3 wl11_3 wl12_3 wl13_3 wl14_3 wl15_3 pre_n sel3 sel_n3 bl15 blb15 dl3 dlb3 vdda vdd 0 keel_column
 
-xslice0 pre_n wen din sae  dl0 dlb0 dout0 vdd 0 keel_rwslice
-xslice1 pre_n wen din sae  dl1 dlb1 dout1 vdd 0 keel_rwslice
-xslice2 pre_n wen din sae  dl2 dlb2 dout2 vdd 0 keel_rwslice
-xslice3 pre_n wen din sae  dl3 dlb3 dout3 vdd 0 keel_rwslice
+xslice0 pre_n wen dq0 sae dl0 dlb0 dout0 vdd 0 keel_rwslice
+xslice1 pre_n wen dq1 sae dl1 dlb1 dout1 vdd 0 keel_rwslice
+xslice2 pre_n wen dq2 sae dl2 dlb2 dout2 vdd 0 keel_rwslice
+xslice3 pre_n wen dq3 sae dl3 dlb3 dout3 vdd 0 keel_rwslice
 
 cdout0 dout0 0 10f
 cdout1 dout1 0 10f
@@ -406,7 +423,7 @@ cdout3 dout3 0 10f
 * Gmin stepping from the start converges in about 120 iterations every time.
 .option noinit noopiter
 .csparam vdd_run = {vdd}
-.save v(sae) v(dl0) v(dlb0) v(dout0)
+.save v(ready) v(sae) v(dl0) v(dlb0) v(dout0)
 
 .control
 let half           = vdd_run / 2
@@ -418,21 +435,28 @@ let sense_delay_ns = 0
 * Reads
 * ----------------------------------------------------------------------------
 
-tran 50p 16n
+tran 50p 74n
 
 * A failed measure keeps its old value, so every result is preset to a value
 * it cannot take and checked before use.
+let ready_read = -1
+meas tran ready_read find v(ready) at=60n > /dev/null
+if ready_read lt half
+  echo "error: ready low at the first read"
+  quit 2
+end
+
 let t_sae1  = -1
 let t_sae0  = -1
 let t_dout1 = -1
 meas tran t_sae1  when v(sae)=$&half  rise=1 > /dev/null
 meas tran t_sae0  when v(sae)=$&half  rise=2 > /dev/null
 meas tran t_dout1 when v(dout0)=$&half rise=1 > /dev/null
-if t_sae1 lt 2e-9 or t_sae1 gt 12e-9 or t_sae0 lt 12e-9
+if t_sae1 lt 60e-9 or t_sae1 gt 70e-9 or t_sae0 lt 70e-9
   echo "error: sense enable missing in a read"
   quit 2
 end
-if t_dout1 lt t_sae1 or t_dout1 gt 12e-9
+if t_dout1 lt t_sae1 or t_dout1 gt 70e-9
   echo "error: dout did not rise in the read of the 1"
   quit 2
 end

@@ -95,6 +95,16 @@ def subcircuits(text):
     return found
 
 
+def called(text, name):
+    """Sorted names of the subcircuits that the instances of subcircuit `name` in a SPICE text call."""
+    cells = subcircuits(text)
+    if name not in cells:
+        raise SenseError(f"no subcircuit {name}")
+    if not cells[name]:
+        raise SenseError(f"subcircuit {name} has no instances")
+    return sorted({[word for word in line.split() if "=" not in word][-1].lower() for line in cells[name]})
+
+
 def devices(cells, instance, kind):
     """Paths m.X1.X2....mKIT of the kit transistors under an instance of a subcircuit."""
     if kind.startswith("sky130_fd_pr__"):

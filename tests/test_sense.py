@@ -84,6 +84,22 @@ def test_devices_expand():
         "m.xdut.x2.xn.msky130_fd_pr__nfet_01v8", "m.xdut.x2.xp.msky130_fd_pr__pfet_01v8"]
 
 
+def test_called_known():
+    text = (CASES / "sense_cells.spice").read_text()
+    assert sense.called(text, "stage") == ["pair"]
+    assert sense.called(text, "pair") == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
+
+
+def test_called_missing_subcircuit():
+    with pytest.raises(sense.SenseError, match="no subcircuit keel_logic"):
+        sense.called((CASES / "sense_cells.spice").read_text(), "keel_logic")
+
+
+def test_called_empty_subcircuit():
+    with pytest.raises(sense.SenseError, match="keel_logic has no instances"):
+        sense.called(".subckt keel_logic clk vdd vss\ncwire clk vss 1f\n.ends keel_logic\n", "keel_logic")
+
+
 def test_devices_missing_subcircuit():
     cells = sense.subcircuits((CASES / "sense_cells.spice").read_text())
     with pytest.raises(sense.SenseError, match="nocell"):
