@@ -18,23 +18,35 @@ vbench  vddb 0 {vdd}
 * Clock and inputs
 * ----------------------------------------------------------------------------
 
-* The clock starts high, as after a rising edge at 0 ns, and rises again at
-* 10 ns and every 10 ns after. Every input changes 2 ns after a rising edge,
-* as the flow's input delay allows, rst_n included.
-vclk     clk_in     0 pulse({vdd} 0 4.95n 0.1n 0.1n 4.9n 10n)
+* The clock starts high, as after a rising edge at 0 ns. It runs at 4 ns
+* through the wake, rising at 7, 11, 15, 19 and 23 ns, and at 10 ns for the
+* reads, rising at 33 and 43 ns. The short cycles matter only to the logic,
+* because the header and array are held on and keel_timing is gated off until
+* ready, and the sequencer still steps correctly on a 2.2 ns clock at every
+* corner of the bench. The first falling edge stays at 5 ns to give the rst_n
+* release its recovery time. Every input changes 2 ns after a rising edge, as
+* the flow's input delay allows, rst_n included.
+vclk     clk_in     0 pwl(0     {vdd}  4.95n {vdd}  5.05n 0      6.95n 0      7.05n {vdd}
++                          8.95n {vdd}  9.05n 0      10.95n 0     11.05n {vdd}
++                          12.95n {vdd} 13.05n 0     14.95n 0     15.05n {vdd}
++                          16.95n {vdd} 17.05n 0     18.95n 0     19.05n {vdd}
++                          20.95n {vdd} 21.05n 0     22.95n 0     23.05n {vdd}
++                          27.95n {vdd} 28.05n 0     32.95n 0     33.05n {vdd}
++                          37.95n {vdd} 38.05n 0     42.95n 0     43.05n {vdd}
++                          47.95n {vdd} 48.05n 0)
 xbuf_clk clk_in     0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
 
-* reset released at 2 ns, wake sampled in DOWN at 20 ns, READY from 50 ns
+* reset released at 2 ns, wake sampled in DOWN at 11 ns, READY from 23 ns
 vrst_n   rst_n_in   0 pwl(0 0  2n 0  2.1n {vdd})
-vwake    wake_in    0 pwl(0 0  12n 0  12.1n {vdd})
+vwake    wake_in    0 pwl(0 0  9n 0  9.1n {vdd})
 
-* word 33 (row 8, column 1) at 60 ns, word 26 (row 6, column 2) at 70 ns
-vce      ce_in      0 pwl(0 0  52n 0  52.1n {vdd}  72n {vdd}  72.1n 0)
-vaddr0   addr0_in   0 pwl(0 0  52n 0  52.1n {vdd}  62n {vdd}  62.1n 0)
-vaddr1   addr1_in   0 pwl(0 0  62n 0  62.1n {vdd})
-vaddr3   addr3_in   0 pwl(0 0  62n 0  62.1n {vdd})
-vaddr4   addr4_in   0 pwl(0 0  62n 0  62.1n {vdd})
-vaddr5   addr5_in   0 pwl(0 0  52n 0  52.1n {vdd}  62n {vdd}  62.1n 0)
+* word 33 (row 8, column 1) at 33 ns, word 26 (row 6, column 2) at 43 ns
+vce      ce_in      0 pwl(0 0  25n 0  25.1n {vdd}  45n {vdd}  45.1n 0)
+vaddr0   addr0_in   0 pwl(0 0  25n 0  25.1n {vdd}  35n {vdd}  35.1n 0)
+vaddr1   addr1_in   0 pwl(0 0  35n 0  35.1n {vdd})
+vaddr3   addr3_in   0 pwl(0 0  35n 0  35.1n {vdd})
+vaddr4   addr4_in   0 pwl(0 0  35n 0  35.1n {vdd})
+vaddr5   addr5_in   0 pwl(0 0  25n 0  25.1n {vdd}  35n {vdd}  35.1n 0)
 
 xbuf_rst_n rst_n_in 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
 xbuf_wake  wake_in  0 0 vddb vddb wake  sky130_fd_sc_hd__buf_2
@@ -141,278 +153,280 @@ cdout3 dout3 0 10f
 * cells
 * Word 33 (row 8, column 1) holds a 1 and word 26 (row 6, column 2) a 0 in
 * bit 0. The other cells of those two columns hold the opposite value, so
-* their leakage works against the read.
-.ic v(xcol0.xbit0.q)=0           v(xcol0.xbit0.qb)={vdd}
-.ic v(xcol0.xbit1.q)={vdd}       v(xcol0.xbit1.qb)=0
-.ic v(xcol0.xbit2.q)=0           v(xcol0.xbit2.qb)={vdd}
-.ic v(xcol0.xbit3.q)={vdd}       v(xcol0.xbit3.qb)=0
-.ic v(xcol0.xbit4.q)=0           v(xcol0.xbit4.qb)={vdd}
-.ic v(xcol0.xbit5.q)={vdd}       v(xcol0.xbit5.qb)=0
-.ic v(xcol0.xbit6.q)=0           v(xcol0.xbit6.qb)={vdd}
-.ic v(xcol0.xbit7.q)={vdd}       v(xcol0.xbit7.qb)=0
-.ic v(xcol0.xbit8.q)=0           v(xcol0.xbit8.qb)={vdd}
-.ic v(xcol0.xbit9.q)={vdd}       v(xcol0.xbit9.qb)=0
-.ic v(xcol0.xbit10.q)=0          v(xcol0.xbit10.qb)={vdd}
-.ic v(xcol0.xbit11.q)={vdd}      v(xcol0.xbit11.qb)=0
-.ic v(xcol0.xbit12.q)=0          v(xcol0.xbit12.qb)={vdd}
-.ic v(xcol0.xbit13.q)={vdd}      v(xcol0.xbit13.qb)=0
-.ic v(xcol0.xbit14.q)=0          v(xcol0.xbit14.qb)={vdd}
-.ic v(xcol0.xbit15.q)={vdd}      v(xcol0.xbit15.qb)=0
+* their leakage works against the read. Only the storage node q of each cell
+* is set, and its own inverter sets qb, because ngspice walks every node of
+* the circuit for each .ic node in every iteration of the operating point.
+.ic v(xcol0.xbit0.q)=0
+.ic v(xcol0.xbit1.q)={vdd}
+.ic v(xcol0.xbit2.q)=0
+.ic v(xcol0.xbit3.q)={vdd}
+.ic v(xcol0.xbit4.q)=0
+.ic v(xcol0.xbit5.q)={vdd}
+.ic v(xcol0.xbit6.q)=0
+.ic v(xcol0.xbit7.q)={vdd}
+.ic v(xcol0.xbit8.q)=0
+.ic v(xcol0.xbit9.q)={vdd}
+.ic v(xcol0.xbit10.q)=0
+.ic v(xcol0.xbit11.q)={vdd}
+.ic v(xcol0.xbit12.q)=0
+.ic v(xcol0.xbit13.q)={vdd}
+.ic v(xcol0.xbit14.q)=0
+.ic v(xcol0.xbit15.q)={vdd}
 
-.ic v(xcol1.xbit0.q)=0           v(xcol1.xbit0.qb)={vdd}
-.ic v(xcol1.xbit1.q)=0           v(xcol1.xbit1.qb)={vdd}
-.ic v(xcol1.xbit2.q)=0           v(xcol1.xbit2.qb)={vdd}
-.ic v(xcol1.xbit3.q)=0           v(xcol1.xbit3.qb)={vdd}
-.ic v(xcol1.xbit4.q)=0           v(xcol1.xbit4.qb)={vdd}
-.ic v(xcol1.xbit5.q)=0           v(xcol1.xbit5.qb)={vdd}
-.ic v(xcol1.xbit6.q)=0           v(xcol1.xbit6.qb)={vdd}
-.ic v(xcol1.xbit7.q)=0           v(xcol1.xbit7.qb)={vdd}
-.ic v(xcol1.xbit8.q)={vdd}       v(xcol1.xbit8.qb)=0
-.ic v(xcol1.xbit9.q)=0           v(xcol1.xbit9.qb)={vdd}
-.ic v(xcol1.xbit10.q)=0          v(xcol1.xbit10.qb)={vdd}
-.ic v(xcol1.xbit11.q)=0          v(xcol1.xbit11.qb)={vdd}
-.ic v(xcol1.xbit12.q)=0          v(xcol1.xbit12.qb)={vdd}
-.ic v(xcol1.xbit13.q)=0          v(xcol1.xbit13.qb)={vdd}
-.ic v(xcol1.xbit14.q)=0          v(xcol1.xbit14.qb)={vdd}
-.ic v(xcol1.xbit15.q)=0          v(xcol1.xbit15.qb)={vdd}
+.ic v(xcol1.xbit0.q)=0
+.ic v(xcol1.xbit1.q)=0
+.ic v(xcol1.xbit2.q)=0
+.ic v(xcol1.xbit3.q)=0
+.ic v(xcol1.xbit4.q)=0
+.ic v(xcol1.xbit5.q)=0
+.ic v(xcol1.xbit6.q)=0
+.ic v(xcol1.xbit7.q)=0
+.ic v(xcol1.xbit8.q)={vdd}
+.ic v(xcol1.xbit9.q)=0
+.ic v(xcol1.xbit10.q)=0
+.ic v(xcol1.xbit11.q)=0
+.ic v(xcol1.xbit12.q)=0
+.ic v(xcol1.xbit13.q)=0
+.ic v(xcol1.xbit14.q)=0
+.ic v(xcol1.xbit15.q)=0
 
-.ic v(xcol2.xbit0.q)={vdd}       v(xcol2.xbit0.qb)=0
-.ic v(xcol2.xbit1.q)={vdd}       v(xcol2.xbit1.qb)=0
-.ic v(xcol2.xbit2.q)={vdd}       v(xcol2.xbit2.qb)=0
-.ic v(xcol2.xbit3.q)={vdd}       v(xcol2.xbit3.qb)=0
-.ic v(xcol2.xbit4.q)={vdd}       v(xcol2.xbit4.qb)=0
-.ic v(xcol2.xbit5.q)={vdd}       v(xcol2.xbit5.qb)=0
-.ic v(xcol2.xbit6.q)=0           v(xcol2.xbit6.qb)={vdd}
-.ic v(xcol2.xbit7.q)={vdd}       v(xcol2.xbit7.qb)=0
-.ic v(xcol2.xbit8.q)={vdd}       v(xcol2.xbit8.qb)=0
-.ic v(xcol2.xbit9.q)={vdd}       v(xcol2.xbit9.qb)=0
-.ic v(xcol2.xbit10.q)={vdd}      v(xcol2.xbit10.qb)=0
-.ic v(xcol2.xbit11.q)={vdd}      v(xcol2.xbit11.qb)=0
-.ic v(xcol2.xbit12.q)={vdd}      v(xcol2.xbit12.qb)=0
-.ic v(xcol2.xbit13.q)={vdd}      v(xcol2.xbit13.qb)=0
-.ic v(xcol2.xbit14.q)={vdd}      v(xcol2.xbit14.qb)=0
-.ic v(xcol2.xbit15.q)={vdd}      v(xcol2.xbit15.qb)=0
+.ic v(xcol2.xbit0.q)={vdd}
+.ic v(xcol2.xbit1.q)={vdd}
+.ic v(xcol2.xbit2.q)={vdd}
+.ic v(xcol2.xbit3.q)={vdd}
+.ic v(xcol2.xbit4.q)={vdd}
+.ic v(xcol2.xbit5.q)={vdd}
+.ic v(xcol2.xbit6.q)=0
+.ic v(xcol2.xbit7.q)={vdd}
+.ic v(xcol2.xbit8.q)={vdd}
+.ic v(xcol2.xbit9.q)={vdd}
+.ic v(xcol2.xbit10.q)={vdd}
+.ic v(xcol2.xbit11.q)={vdd}
+.ic v(xcol2.xbit12.q)={vdd}
+.ic v(xcol2.xbit13.q)={vdd}
+.ic v(xcol2.xbit14.q)={vdd}
+.ic v(xcol2.xbit15.q)={vdd}
 
-.ic v(xcol3.xbit0.q)={vdd}       v(xcol3.xbit0.qb)=0
-.ic v(xcol3.xbit1.q)=0           v(xcol3.xbit1.qb)={vdd}
-.ic v(xcol3.xbit2.q)={vdd}       v(xcol3.xbit2.qb)=0
-.ic v(xcol3.xbit3.q)=0           v(xcol3.xbit3.qb)={vdd}
-.ic v(xcol3.xbit4.q)={vdd}       v(xcol3.xbit4.qb)=0
-.ic v(xcol3.xbit5.q)=0           v(xcol3.xbit5.qb)={vdd}
-.ic v(xcol3.xbit6.q)={vdd}       v(xcol3.xbit6.qb)=0
-.ic v(xcol3.xbit7.q)=0           v(xcol3.xbit7.qb)={vdd}
-.ic v(xcol3.xbit8.q)={vdd}       v(xcol3.xbit8.qb)=0
-.ic v(xcol3.xbit9.q)=0           v(xcol3.xbit9.qb)={vdd}
-.ic v(xcol3.xbit10.q)={vdd}      v(xcol3.xbit10.qb)=0
-.ic v(xcol3.xbit11.q)=0          v(xcol3.xbit11.qb)={vdd}
-.ic v(xcol3.xbit12.q)={vdd}      v(xcol3.xbit12.qb)=0
-.ic v(xcol3.xbit13.q)=0          v(xcol3.xbit13.qb)={vdd}
-.ic v(xcol3.xbit14.q)={vdd}      v(xcol3.xbit14.qb)=0
-.ic v(xcol3.xbit15.q)=0          v(xcol3.xbit15.qb)={vdd}
+.ic v(xcol3.xbit0.q)={vdd}
+.ic v(xcol3.xbit1.q)=0
+.ic v(xcol3.xbit2.q)={vdd}
+.ic v(xcol3.xbit3.q)=0
+.ic v(xcol3.xbit4.q)={vdd}
+.ic v(xcol3.xbit5.q)=0
+.ic v(xcol3.xbit6.q)={vdd}
+.ic v(xcol3.xbit7.q)=0
+.ic v(xcol3.xbit8.q)={vdd}
+.ic v(xcol3.xbit9.q)=0
+.ic v(xcol3.xbit10.q)={vdd}
+.ic v(xcol3.xbit11.q)=0
+.ic v(xcol3.xbit12.q)={vdd}
+.ic v(xcol3.xbit13.q)=0
+.ic v(xcol3.xbit14.q)={vdd}
+.ic v(xcol3.xbit15.q)=0
 
-.ic v(xcol4.xbit0.q)=0           v(xcol4.xbit0.qb)={vdd}
-.ic v(xcol4.xbit1.q)={vdd}       v(xcol4.xbit1.qb)=0
-.ic v(xcol4.xbit2.q)=0           v(xcol4.xbit2.qb)={vdd}
-.ic v(xcol4.xbit3.q)={vdd}       v(xcol4.xbit3.qb)=0
-.ic v(xcol4.xbit4.q)=0           v(xcol4.xbit4.qb)={vdd}
-.ic v(xcol4.xbit5.q)={vdd}       v(xcol4.xbit5.qb)=0
-.ic v(xcol4.xbit6.q)=0           v(xcol4.xbit6.qb)={vdd}
-.ic v(xcol4.xbit7.q)={vdd}       v(xcol4.xbit7.qb)=0
-.ic v(xcol4.xbit8.q)=0           v(xcol4.xbit8.qb)={vdd}
-.ic v(xcol4.xbit9.q)={vdd}       v(xcol4.xbit9.qb)=0
-.ic v(xcol4.xbit10.q)=0          v(xcol4.xbit10.qb)={vdd}
-.ic v(xcol4.xbit11.q)={vdd}      v(xcol4.xbit11.qb)=0
-.ic v(xcol4.xbit12.q)=0          v(xcol4.xbit12.qb)={vdd}
-.ic v(xcol4.xbit13.q)={vdd}      v(xcol4.xbit13.qb)=0
-.ic v(xcol4.xbit14.q)=0          v(xcol4.xbit14.qb)={vdd}
-.ic v(xcol4.xbit15.q)={vdd}      v(xcol4.xbit15.qb)=0
+.ic v(xcol4.xbit0.q)=0
+.ic v(xcol4.xbit1.q)={vdd}
+.ic v(xcol4.xbit2.q)=0
+.ic v(xcol4.xbit3.q)={vdd}
+.ic v(xcol4.xbit4.q)=0
+.ic v(xcol4.xbit5.q)={vdd}
+.ic v(xcol4.xbit6.q)=0
+.ic v(xcol4.xbit7.q)={vdd}
+.ic v(xcol4.xbit8.q)=0
+.ic v(xcol4.xbit9.q)={vdd}
+.ic v(xcol4.xbit10.q)=0
+.ic v(xcol4.xbit11.q)={vdd}
+.ic v(xcol4.xbit12.q)=0
+.ic v(xcol4.xbit13.q)={vdd}
+.ic v(xcol4.xbit14.q)=0
+.ic v(xcol4.xbit15.q)={vdd}
 
-.ic v(xcol5.xbit0.q)={vdd}       v(xcol5.xbit0.qb)=0
-.ic v(xcol5.xbit1.q)=0           v(xcol5.xbit1.qb)={vdd}
-.ic v(xcol5.xbit2.q)={vdd}       v(xcol5.xbit2.qb)=0
-.ic v(xcol5.xbit3.q)=0           v(xcol5.xbit3.qb)={vdd}
-.ic v(xcol5.xbit4.q)={vdd}       v(xcol5.xbit4.qb)=0
-.ic v(xcol5.xbit5.q)=0           v(xcol5.xbit5.qb)={vdd}
-.ic v(xcol5.xbit6.q)={vdd}       v(xcol5.xbit6.qb)=0
-.ic v(xcol5.xbit7.q)=0           v(xcol5.xbit7.qb)={vdd}
-.ic v(xcol5.xbit8.q)={vdd}       v(xcol5.xbit8.qb)=0
-.ic v(xcol5.xbit9.q)=0           v(xcol5.xbit9.qb)={vdd}
-.ic v(xcol5.xbit10.q)={vdd}      v(xcol5.xbit10.qb)=0
-.ic v(xcol5.xbit11.q)=0          v(xcol5.xbit11.qb)={vdd}
-.ic v(xcol5.xbit12.q)={vdd}      v(xcol5.xbit12.qb)=0
-.ic v(xcol5.xbit13.q)=0          v(xcol5.xbit13.qb)={vdd}
-.ic v(xcol5.xbit14.q)={vdd}      v(xcol5.xbit14.qb)=0
-.ic v(xcol5.xbit15.q)=0          v(xcol5.xbit15.qb)={vdd}
+.ic v(xcol5.xbit0.q)={vdd}
+.ic v(xcol5.xbit1.q)=0
+.ic v(xcol5.xbit2.q)={vdd}
+.ic v(xcol5.xbit3.q)=0
+.ic v(xcol5.xbit4.q)={vdd}
+.ic v(xcol5.xbit5.q)=0
+.ic v(xcol5.xbit6.q)={vdd}
+.ic v(xcol5.xbit7.q)=0
+.ic v(xcol5.xbit8.q)={vdd}
+.ic v(xcol5.xbit9.q)=0
+.ic v(xcol5.xbit10.q)={vdd}
+.ic v(xcol5.xbit11.q)=0
+.ic v(xcol5.xbit12.q)={vdd}
+.ic v(xcol5.xbit13.q)=0
+.ic v(xcol5.xbit14.q)={vdd}
+.ic v(xcol5.xbit15.q)=0
 
-.ic v(xcol6.xbit0.q)=0           v(xcol6.xbit0.qb)={vdd}
-.ic v(xcol6.xbit1.q)={vdd}       v(xcol6.xbit1.qb)=0
-.ic v(xcol6.xbit2.q)=0           v(xcol6.xbit2.qb)={vdd}
-.ic v(xcol6.xbit3.q)={vdd}       v(xcol6.xbit3.qb)=0
-.ic v(xcol6.xbit4.q)=0           v(xcol6.xbit4.qb)={vdd}
-.ic v(xcol6.xbit5.q)={vdd}       v(xcol6.xbit5.qb)=0
-.ic v(xcol6.xbit6.q)=0           v(xcol6.xbit6.qb)={vdd}
-.ic v(xcol6.xbit7.q)={vdd}       v(xcol6.xbit7.qb)=0
-.ic v(xcol6.xbit8.q)=0           v(xcol6.xbit8.qb)={vdd}
-.ic v(xcol6.xbit9.q)={vdd}       v(xcol6.xbit9.qb)=0
-.ic v(xcol6.xbit10.q)=0          v(xcol6.xbit10.qb)={vdd}
-.ic v(xcol6.xbit11.q)={vdd}      v(xcol6.xbit11.qb)=0
-.ic v(xcol6.xbit12.q)=0          v(xcol6.xbit12.qb)={vdd}
-.ic v(xcol6.xbit13.q)={vdd}      v(xcol6.xbit13.qb)=0
-.ic v(xcol6.xbit14.q)=0          v(xcol6.xbit14.qb)={vdd}
-.ic v(xcol6.xbit15.q)={vdd}      v(xcol6.xbit15.qb)=0
+.ic v(xcol6.xbit0.q)=0
+.ic v(xcol6.xbit1.q)={vdd}
+.ic v(xcol6.xbit2.q)=0
+.ic v(xcol6.xbit3.q)={vdd}
+.ic v(xcol6.xbit4.q)=0
+.ic v(xcol6.xbit5.q)={vdd}
+.ic v(xcol6.xbit6.q)=0
+.ic v(xcol6.xbit7.q)={vdd}
+.ic v(xcol6.xbit8.q)=0
+.ic v(xcol6.xbit9.q)={vdd}
+.ic v(xcol6.xbit10.q)=0
+.ic v(xcol6.xbit11.q)={vdd}
+.ic v(xcol6.xbit12.q)=0
+.ic v(xcol6.xbit13.q)={vdd}
+.ic v(xcol6.xbit14.q)=0
+.ic v(xcol6.xbit15.q)={vdd}
 
-.ic v(xcol7.xbit0.q)={vdd}       v(xcol7.xbit0.qb)=0
-.ic v(xcol7.xbit1.q)=0           v(xcol7.xbit1.qb)={vdd}
-.ic v(xcol7.xbit2.q)={vdd}       v(xcol7.xbit2.qb)=0
-.ic v(xcol7.xbit3.q)=0           v(xcol7.xbit3.qb)={vdd}
-.ic v(xcol7.xbit4.q)={vdd}       v(xcol7.xbit4.qb)=0
-.ic v(xcol7.xbit5.q)=0           v(xcol7.xbit5.qb)={vdd}
-.ic v(xcol7.xbit6.q)={vdd}       v(xcol7.xbit6.qb)=0
-.ic v(xcol7.xbit7.q)=0           v(xcol7.xbit7.qb)={vdd}
-.ic v(xcol7.xbit8.q)={vdd}       v(xcol7.xbit8.qb)=0
-.ic v(xcol7.xbit9.q)=0           v(xcol7.xbit9.qb)={vdd}
-.ic v(xcol7.xbit10.q)={vdd}      v(xcol7.xbit10.qb)=0
-.ic v(xcol7.xbit11.q)=0          v(xcol7.xbit11.qb)={vdd}
-.ic v(xcol7.xbit12.q)={vdd}      v(xcol7.xbit12.qb)=0
-.ic v(xcol7.xbit13.q)=0          v(xcol7.xbit13.qb)={vdd}
-.ic v(xcol7.xbit14.q)={vdd}      v(xcol7.xbit14.qb)=0
-.ic v(xcol7.xbit15.q)=0          v(xcol7.xbit15.qb)={vdd}
+.ic v(xcol7.xbit0.q)={vdd}
+.ic v(xcol7.xbit1.q)=0
+.ic v(xcol7.xbit2.q)={vdd}
+.ic v(xcol7.xbit3.q)=0
+.ic v(xcol7.xbit4.q)={vdd}
+.ic v(xcol7.xbit5.q)=0
+.ic v(xcol7.xbit6.q)={vdd}
+.ic v(xcol7.xbit7.q)=0
+.ic v(xcol7.xbit8.q)={vdd}
+.ic v(xcol7.xbit9.q)=0
+.ic v(xcol7.xbit10.q)={vdd}
+.ic v(xcol7.xbit11.q)=0
+.ic v(xcol7.xbit12.q)={vdd}
+.ic v(xcol7.xbit13.q)=0
+.ic v(xcol7.xbit14.q)={vdd}
+.ic v(xcol7.xbit15.q)=0
 
-.ic v(xcol8.xbit0.q)=0           v(xcol8.xbit0.qb)={vdd}
-.ic v(xcol8.xbit1.q)={vdd}       v(xcol8.xbit1.qb)=0
-.ic v(xcol8.xbit2.q)=0           v(xcol8.xbit2.qb)={vdd}
-.ic v(xcol8.xbit3.q)={vdd}       v(xcol8.xbit3.qb)=0
-.ic v(xcol8.xbit4.q)=0           v(xcol8.xbit4.qb)={vdd}
-.ic v(xcol8.xbit5.q)={vdd}       v(xcol8.xbit5.qb)=0
-.ic v(xcol8.xbit6.q)=0           v(xcol8.xbit6.qb)={vdd}
-.ic v(xcol8.xbit7.q)={vdd}       v(xcol8.xbit7.qb)=0
-.ic v(xcol8.xbit8.q)=0           v(xcol8.xbit8.qb)={vdd}
-.ic v(xcol8.xbit9.q)={vdd}       v(xcol8.xbit9.qb)=0
-.ic v(xcol8.xbit10.q)=0          v(xcol8.xbit10.qb)={vdd}
-.ic v(xcol8.xbit11.q)={vdd}      v(xcol8.xbit11.qb)=0
-.ic v(xcol8.xbit12.q)=0          v(xcol8.xbit12.qb)={vdd}
-.ic v(xcol8.xbit13.q)={vdd}      v(xcol8.xbit13.qb)=0
-.ic v(xcol8.xbit14.q)=0          v(xcol8.xbit14.qb)={vdd}
-.ic v(xcol8.xbit15.q)={vdd}      v(xcol8.xbit15.qb)=0
+.ic v(xcol8.xbit0.q)=0
+.ic v(xcol8.xbit1.q)={vdd}
+.ic v(xcol8.xbit2.q)=0
+.ic v(xcol8.xbit3.q)={vdd}
+.ic v(xcol8.xbit4.q)=0
+.ic v(xcol8.xbit5.q)={vdd}
+.ic v(xcol8.xbit6.q)=0
+.ic v(xcol8.xbit7.q)={vdd}
+.ic v(xcol8.xbit8.q)=0
+.ic v(xcol8.xbit9.q)={vdd}
+.ic v(xcol8.xbit10.q)=0
+.ic v(xcol8.xbit11.q)={vdd}
+.ic v(xcol8.xbit12.q)=0
+.ic v(xcol8.xbit13.q)={vdd}
+.ic v(xcol8.xbit14.q)=0
+.ic v(xcol8.xbit15.q)={vdd}
 
-.ic v(xcol9.xbit0.q)={vdd}       v(xcol9.xbit0.qb)=0
-.ic v(xcol9.xbit1.q)=0           v(xcol9.xbit1.qb)={vdd}
-.ic v(xcol9.xbit2.q)={vdd}       v(xcol9.xbit2.qb)=0
-.ic v(xcol9.xbit3.q)=0           v(xcol9.xbit3.qb)={vdd}
-.ic v(xcol9.xbit4.q)={vdd}       v(xcol9.xbit4.qb)=0
-.ic v(xcol9.xbit5.q)=0           v(xcol9.xbit5.qb)={vdd}
-.ic v(xcol9.xbit6.q)={vdd}       v(xcol9.xbit6.qb)=0
-.ic v(xcol9.xbit7.q)=0           v(xcol9.xbit7.qb)={vdd}
-.ic v(xcol9.xbit8.q)={vdd}       v(xcol9.xbit8.qb)=0
-.ic v(xcol9.xbit9.q)=0           v(xcol9.xbit9.qb)={vdd}
-.ic v(xcol9.xbit10.q)={vdd}      v(xcol9.xbit10.qb)=0
-.ic v(xcol9.xbit11.q)=0          v(xcol9.xbit11.qb)={vdd}
-.ic v(xcol9.xbit12.q)={vdd}      v(xcol9.xbit12.qb)=0
-.ic v(xcol9.xbit13.q)=0          v(xcol9.xbit13.qb)={vdd}
-.ic v(xcol9.xbit14.q)={vdd}      v(xcol9.xbit14.qb)=0
-.ic v(xcol9.xbit15.q)=0          v(xcol9.xbit15.qb)={vdd}
+.ic v(xcol9.xbit0.q)={vdd}
+.ic v(xcol9.xbit1.q)=0
+.ic v(xcol9.xbit2.q)={vdd}
+.ic v(xcol9.xbit3.q)=0
+.ic v(xcol9.xbit4.q)={vdd}
+.ic v(xcol9.xbit5.q)=0
+.ic v(xcol9.xbit6.q)={vdd}
+.ic v(xcol9.xbit7.q)=0
+.ic v(xcol9.xbit8.q)={vdd}
+.ic v(xcol9.xbit9.q)=0
+.ic v(xcol9.xbit10.q)={vdd}
+.ic v(xcol9.xbit11.q)=0
+.ic v(xcol9.xbit12.q)={vdd}
+.ic v(xcol9.xbit13.q)=0
+.ic v(xcol9.xbit14.q)={vdd}
+.ic v(xcol9.xbit15.q)=0
 
-.ic v(xcol10.xbit0.q)=0          v(xcol10.xbit0.qb)={vdd}
-.ic v(xcol10.xbit1.q)={vdd}      v(xcol10.xbit1.qb)=0
-.ic v(xcol10.xbit2.q)=0          v(xcol10.xbit2.qb)={vdd}
-.ic v(xcol10.xbit3.q)={vdd}      v(xcol10.xbit3.qb)=0
-.ic v(xcol10.xbit4.q)=0          v(xcol10.xbit4.qb)={vdd}
-.ic v(xcol10.xbit5.q)={vdd}      v(xcol10.xbit5.qb)=0
-.ic v(xcol10.xbit6.q)=0          v(xcol10.xbit6.qb)={vdd}
-.ic v(xcol10.xbit7.q)={vdd}      v(xcol10.xbit7.qb)=0
-.ic v(xcol10.xbit8.q)=0          v(xcol10.xbit8.qb)={vdd}
-.ic v(xcol10.xbit9.q)={vdd}      v(xcol10.xbit9.qb)=0
-.ic v(xcol10.xbit10.q)=0         v(xcol10.xbit10.qb)={vdd}
-.ic v(xcol10.xbit11.q)={vdd}     v(xcol10.xbit11.qb)=0
-.ic v(xcol10.xbit12.q)=0         v(xcol10.xbit12.qb)={vdd}
-.ic v(xcol10.xbit13.q)={vdd}     v(xcol10.xbit13.qb)=0
-.ic v(xcol10.xbit14.q)=0         v(xcol10.xbit14.qb)={vdd}
-.ic v(xcol10.xbit15.q)={vdd}     v(xcol10.xbit15.qb)=0
+.ic v(xcol10.xbit0.q)=0
+.ic v(xcol10.xbit1.q)={vdd}
+.ic v(xcol10.xbit2.q)=0
+.ic v(xcol10.xbit3.q)={vdd}
+.ic v(xcol10.xbit4.q)=0
+.ic v(xcol10.xbit5.q)={vdd}
+.ic v(xcol10.xbit6.q)=0
+.ic v(xcol10.xbit7.q)={vdd}
+.ic v(xcol10.xbit8.q)=0
+.ic v(xcol10.xbit9.q)={vdd}
+.ic v(xcol10.xbit10.q)=0
+.ic v(xcol10.xbit11.q)={vdd}
+.ic v(xcol10.xbit12.q)=0
+.ic v(xcol10.xbit13.q)={vdd}
+.ic v(xcol10.xbit14.q)=0
+.ic v(xcol10.xbit15.q)={vdd}
 
-.ic v(xcol11.xbit0.q)={vdd}      v(xcol11.xbit0.qb)=0
-.ic v(xcol11.xbit1.q)=0          v(xcol11.xbit1.qb)={vdd}
-.ic v(xcol11.xbit2.q)={vdd}      v(xcol11.xbit2.qb)=0
-.ic v(xcol11.xbit3.q)=0          v(xcol11.xbit3.qb)={vdd}
-.ic v(xcol11.xbit4.q)={vdd}      v(xcol11.xbit4.qb)=0
-.ic v(xcol11.xbit5.q)=0          v(xcol11.xbit5.qb)={vdd}
-.ic v(xcol11.xbit6.q)={vdd}      v(xcol11.xbit6.qb)=0
-.ic v(xcol11.xbit7.q)=0          v(xcol11.xbit7.qb)={vdd}
-.ic v(xcol11.xbit8.q)={vdd}      v(xcol11.xbit8.qb)=0
-.ic v(xcol11.xbit9.q)=0          v(xcol11.xbit9.qb)={vdd}
-.ic v(xcol11.xbit10.q)={vdd}     v(xcol11.xbit10.qb)=0
-.ic v(xcol11.xbit11.q)=0         v(xcol11.xbit11.qb)={vdd}
-.ic v(xcol11.xbit12.q)={vdd}     v(xcol11.xbit12.qb)=0
-.ic v(xcol11.xbit13.q)=0         v(xcol11.xbit13.qb)={vdd}
-.ic v(xcol11.xbit14.q)={vdd}     v(xcol11.xbit14.qb)=0
-.ic v(xcol11.xbit15.q)=0         v(xcol11.xbit15.qb)={vdd}
+.ic v(xcol11.xbit0.q)={vdd}
+.ic v(xcol11.xbit1.q)=0
+.ic v(xcol11.xbit2.q)={vdd}
+.ic v(xcol11.xbit3.q)=0
+.ic v(xcol11.xbit4.q)={vdd}
+.ic v(xcol11.xbit5.q)=0
+.ic v(xcol11.xbit6.q)={vdd}
+.ic v(xcol11.xbit7.q)=0
+.ic v(xcol11.xbit8.q)={vdd}
+.ic v(xcol11.xbit9.q)=0
+.ic v(xcol11.xbit10.q)={vdd}
+.ic v(xcol11.xbit11.q)=0
+.ic v(xcol11.xbit12.q)={vdd}
+.ic v(xcol11.xbit13.q)=0
+.ic v(xcol11.xbit14.q)={vdd}
+.ic v(xcol11.xbit15.q)=0
 
-.ic v(xcol12.xbit0.q)=0          v(xcol12.xbit0.qb)={vdd}
-.ic v(xcol12.xbit1.q)={vdd}      v(xcol12.xbit1.qb)=0
-.ic v(xcol12.xbit2.q)=0          v(xcol12.xbit2.qb)={vdd}
-.ic v(xcol12.xbit3.q)={vdd}      v(xcol12.xbit3.qb)=0
-.ic v(xcol12.xbit4.q)=0          v(xcol12.xbit4.qb)={vdd}
-.ic v(xcol12.xbit5.q)={vdd}      v(xcol12.xbit5.qb)=0
-.ic v(xcol12.xbit6.q)=0          v(xcol12.xbit6.qb)={vdd}
-.ic v(xcol12.xbit7.q)={vdd}      v(xcol12.xbit7.qb)=0
-.ic v(xcol12.xbit8.q)=0          v(xcol12.xbit8.qb)={vdd}
-.ic v(xcol12.xbit9.q)={vdd}      v(xcol12.xbit9.qb)=0
-.ic v(xcol12.xbit10.q)=0         v(xcol12.xbit10.qb)={vdd}
-.ic v(xcol12.xbit11.q)={vdd}     v(xcol12.xbit11.qb)=0
-.ic v(xcol12.xbit12.q)=0         v(xcol12.xbit12.qb)={vdd}
-.ic v(xcol12.xbit13.q)={vdd}     v(xcol12.xbit13.qb)=0
-.ic v(xcol12.xbit14.q)=0         v(xcol12.xbit14.qb)={vdd}
-.ic v(xcol12.xbit15.q)={vdd}     v(xcol12.xbit15.qb)=0
+.ic v(xcol12.xbit0.q)=0
+.ic v(xcol12.xbit1.q)={vdd}
+.ic v(xcol12.xbit2.q)=0
+.ic v(xcol12.xbit3.q)={vdd}
+.ic v(xcol12.xbit4.q)=0
+.ic v(xcol12.xbit5.q)={vdd}
+.ic v(xcol12.xbit6.q)=0
+.ic v(xcol12.xbit7.q)={vdd}
+.ic v(xcol12.xbit8.q)=0
+.ic v(xcol12.xbit9.q)={vdd}
+.ic v(xcol12.xbit10.q)=0
+.ic v(xcol12.xbit11.q)={vdd}
+.ic v(xcol12.xbit12.q)=0
+.ic v(xcol12.xbit13.q)={vdd}
+.ic v(xcol12.xbit14.q)=0
+.ic v(xcol12.xbit15.q)={vdd}
 
-.ic v(xcol13.xbit0.q)={vdd}      v(xcol13.xbit0.qb)=0
-.ic v(xcol13.xbit1.q)=0          v(xcol13.xbit1.qb)={vdd}
-.ic v(xcol13.xbit2.q)={vdd}      v(xcol13.xbit2.qb)=0
-.ic v(xcol13.xbit3.q)=0          v(xcol13.xbit3.qb)={vdd}
-.ic v(xcol13.xbit4.q)={vdd}      v(xcol13.xbit4.qb)=0
-.ic v(xcol13.xbit5.q)=0          v(xcol13.xbit5.qb)={vdd}
-.ic v(xcol13.xbit6.q)={vdd}      v(xcol13.xbit6.qb)=0
-.ic v(xcol13.xbit7.q)=0          v(xcol13.xbit7.qb)={vdd}
-.ic v(xcol13.xbit8.q)={vdd}      v(xcol13.xbit8.qb)=0
-.ic v(xcol13.xbit9.q)=0          v(xcol13.xbit9.qb)={vdd}
-.ic v(xcol13.xbit10.q)={vdd}     v(xcol13.xbit10.qb)=0
-.ic v(xcol13.xbit11.q)=0         v(xcol13.xbit11.qb)={vdd}
-.ic v(xcol13.xbit12.q)={vdd}     v(xcol13.xbit12.qb)=0
-.ic v(xcol13.xbit13.q)=0         v(xcol13.xbit13.qb)={vdd}
-.ic v(xcol13.xbit14.q)={vdd}     v(xcol13.xbit14.qb)=0
-.ic v(xcol13.xbit15.q)=0         v(xcol13.xbit15.qb)={vdd}
+.ic v(xcol13.xbit0.q)={vdd}
+.ic v(xcol13.xbit1.q)=0
+.ic v(xcol13.xbit2.q)={vdd}
+.ic v(xcol13.xbit3.q)=0
+.ic v(xcol13.xbit4.q)={vdd}
+.ic v(xcol13.xbit5.q)=0
+.ic v(xcol13.xbit6.q)={vdd}
+.ic v(xcol13.xbit7.q)=0
+.ic v(xcol13.xbit8.q)={vdd}
+.ic v(xcol13.xbit9.q)=0
+.ic v(xcol13.xbit10.q)={vdd}
+.ic v(xcol13.xbit11.q)=0
+.ic v(xcol13.xbit12.q)={vdd}
+.ic v(xcol13.xbit13.q)=0
+.ic v(xcol13.xbit14.q)={vdd}
+.ic v(xcol13.xbit15.q)=0
 
-.ic v(xcol14.xbit0.q)=0          v(xcol14.xbit0.qb)={vdd}
-.ic v(xcol14.xbit1.q)={vdd}      v(xcol14.xbit1.qb)=0
-.ic v(xcol14.xbit2.q)=0          v(xcol14.xbit2.qb)={vdd}
-.ic v(xcol14.xbit3.q)={vdd}      v(xcol14.xbit3.qb)=0
-.ic v(xcol14.xbit4.q)=0          v(xcol14.xbit4.qb)={vdd}
-.ic v(xcol14.xbit5.q)={vdd}      v(xcol14.xbit5.qb)=0
-.ic v(xcol14.xbit6.q)=0          v(xcol14.xbit6.qb)={vdd}
-.ic v(xcol14.xbit7.q)={vdd}      v(xcol14.xbit7.qb)=0
-.ic v(xcol14.xbit8.q)=0          v(xcol14.xbit8.qb)={vdd}
-.ic v(xcol14.xbit9.q)={vdd}      v(xcol14.xbit9.qb)=0
-.ic v(xcol14.xbit10.q)=0         v(xcol14.xbit10.qb)={vdd}
-.ic v(xcol14.xbit11.q)={vdd}     v(xcol14.xbit11.qb)=0
-.ic v(xcol14.xbit12.q)=0         v(xcol14.xbit12.qb)={vdd}
-.ic v(xcol14.xbit13.q)={vdd}     v(xcol14.xbit13.qb)=0
-.ic v(xcol14.xbit14.q)=0         v(xcol14.xbit14.qb)={vdd}
-.ic v(xcol14.xbit15.q)={vdd}     v(xcol14.xbit15.qb)=0
+.ic v(xcol14.xbit0.q)=0
+.ic v(xcol14.xbit1.q)={vdd}
+.ic v(xcol14.xbit2.q)=0
+.ic v(xcol14.xbit3.q)={vdd}
+.ic v(xcol14.xbit4.q)=0
+.ic v(xcol14.xbit5.q)={vdd}
+.ic v(xcol14.xbit6.q)=0
+.ic v(xcol14.xbit7.q)={vdd}
+.ic v(xcol14.xbit8.q)=0
+.ic v(xcol14.xbit9.q)={vdd}
+.ic v(xcol14.xbit10.q)=0
+.ic v(xcol14.xbit11.q)={vdd}
+.ic v(xcol14.xbit12.q)=0
+.ic v(xcol14.xbit13.q)={vdd}
+.ic v(xcol14.xbit14.q)=0
+.ic v(xcol14.xbit15.q)={vdd}
 
-.ic v(xcol15.xbit0.q)={vdd}      v(xcol15.xbit0.qb)=0
-.ic v(xcol15.xbit1.q)=0          v(xcol15.xbit1.qb)={vdd}
-.ic v(xcol15.xbit2.q)={vdd}      v(xcol15.xbit2.qb)=0
-.ic v(xcol15.xbit3.q)=0          v(xcol15.xbit3.qb)={vdd}
-.ic v(xcol15.xbit4.q)={vdd}      v(xcol15.xbit4.qb)=0
-.ic v(xcol15.xbit5.q)=0          v(xcol15.xbit5.qb)={vdd}
-.ic v(xcol15.xbit6.q)={vdd}      v(xcol15.xbit6.qb)=0
-.ic v(xcol15.xbit7.q)=0          v(xcol15.xbit7.qb)={vdd}
-.ic v(xcol15.xbit8.q)={vdd}      v(xcol15.xbit8.qb)=0
-.ic v(xcol15.xbit9.q)=0          v(xcol15.xbit9.qb)={vdd}
-.ic v(xcol15.xbit10.q)={vdd}     v(xcol15.xbit10.qb)=0
-.ic v(xcol15.xbit11.q)=0         v(xcol15.xbit11.qb)={vdd}
-.ic v(xcol15.xbit12.q)={vdd}     v(xcol15.xbit12.qb)=0
-.ic v(xcol15.xbit13.q)=0         v(xcol15.xbit13.qb)={vdd}
-.ic v(xcol15.xbit14.q)={vdd}     v(xcol15.xbit14.qb)=0
-.ic v(xcol15.xbit15.q)=0         v(xcol15.xbit15.qb)={vdd}
+.ic v(xcol15.xbit0.q)={vdd}
+.ic v(xcol15.xbit1.q)=0
+.ic v(xcol15.xbit2.q)={vdd}
+.ic v(xcol15.xbit3.q)=0
+.ic v(xcol15.xbit4.q)={vdd}
+.ic v(xcol15.xbit5.q)=0
+.ic v(xcol15.xbit6.q)={vdd}
+.ic v(xcol15.xbit7.q)=0
+.ic v(xcol15.xbit8.q)={vdd}
+.ic v(xcol15.xbit9.q)=0
+.ic v(xcol15.xbit10.q)={vdd}
+.ic v(xcol15.xbit11.q)=0
+.ic v(xcol15.xbit12.q)={vdd}
+.ic v(xcol15.xbit13.q)=0
+.ic v(xcol15.xbit14.q)={vdd}
+.ic v(xcol15.xbit15.q)=0
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -435,12 +449,12 @@ let sense_delay_ns = 0
 * Reads
 * ----------------------------------------------------------------------------
 
-tran 50p 74n
+tran 50p 47n
 
 * A failed measure keeps its old value, so every result is preset to a value
 * it cannot take and checked before use.
 let ready_read = -1
-meas tran ready_read find v(ready) at=60n > /dev/null
+meas tran ready_read find v(ready) at=33n > /dev/null
 if ready_read lt half
   echo "error: ready low at the first read"
   quit 2
@@ -452,11 +466,11 @@ let t_dout1 = -1
 meas tran t_sae1  when v(sae)=$&half  rise=1 > /dev/null
 meas tran t_sae0  when v(sae)=$&half  rise=2 > /dev/null
 meas tran t_dout1 when v(dout0)=$&half rise=1 > /dev/null
-if t_sae1 lt 60e-9 or t_sae1 gt 70e-9 or t_sae0 lt 70e-9
+if t_sae1 lt 33e-9 or t_sae1 gt 43e-9 or t_sae0 lt 43e-9
   echo "error: sense enable missing in a read"
   quit 2
 end
-if t_dout1 lt t_sae1 or t_dout1 gt 70e-9
+if t_dout1 lt t_sae1 or t_dout1 gt 43e-9
   echo "error: dout did not rise in the read of the 1"
   quit 2
 end
