@@ -258,9 +258,14 @@ on VDD.
 4. Characteristics
 ==================
 
-The table below gives the figures of the clean-clone run of ``bash .ci/run``
-at commit a4f6df6 (``signoff run`` of signoff/keel.toml and
-signoff/keel_core.toml), marked CI. Every transistor figure comes from the
+The table below gives the figures of two sets of runs. Rows of benches that
+hold the logic (read, macro, sense, standby) come from the ``signoff sim``
+runs of each bench, marked sim, with the flow's routed logic and the
+clock-leaf timing, the macro bench at commit 539670b and the others at
+891f48d, which differs from it in the read deck and the documents only (sense: commit 36676b5, where the sense bench took the routed logic). The other rows come from
+the clean-clone run of ``bash .ci/run`` at commit a4f6df6 (``signoff run`` of
+signoff/keel.toml and signoff/keel_core.toml), marked CI, whose benches and
+circuits have not changed since. Every transistor figure comes from the
 extracted column and slice with the schematic header, predecoder and timing,
 so the table has no all-schematic column. The model column gives what
 keel/model.py predicts for the same dies from their threshold shifts, with
@@ -277,28 +282,28 @@ weights and skew from the calibration dies of section 5.
      - Bench, run
    * - Read access, clk to dout
      - ss_105C_1v62, 10 fF
-     - 3.109 ns
+     - 3.541 ns
      - 
      - 4.0 ns
-     - read, CI
+     - read, sim
    * - Read access, clk to dout
      - tt, ff, sf and fs corners
-     - 2.098, 1.438, 2.982 and 1.853 ns
+     - 2.326, 1.604, 3.301 and 2.078 ns
      - 
      - 4.0 ns
-     - read, CI
+     - read, sim
    * - Wake request to ready
      - five corners, two samples
-     - 48.25 to 48.62 ns
+     - 48.45 to 49.04 ns
      - 
      - 60 ns
-     - macro, CI
+     - macro, sim
    * - Function: wake, signature read, pattern
      - five corners, two samples
      - 0 errors
      - 
      - 0
-     - macro, CI
+     - macro, sim
    * - Function of the drawn core alone
      - five corners, two samples
      - 0 errors
@@ -349,34 +354,34 @@ weights and skew from the calibration dies of section 5.
      - thermal, CI
    * - Supply current, alternating write and read
      - tt_025C_1v80, 100 MHz
-     - 162.1, 161.7 uA (not met)
+     - 197.7, 197.3 uA (not met)
      - 
      - 120 uA
-     - macro, CI
+     - macro, sim
    * - Supply current, other corners
      - ss, ff, sf, fs
-     - 146.1, 173.9, 135.0, 199.7 uA
+     - 178.4, 214.6, 167.1, 242.4 uA
      - 
      - at typical only
-     - macro, CI
+     - macro, sim
    * - Sense margin, swing less offset
      - ss_105C_1v62, 20 samples
-     - 199.4 mV worst
+     - 181.7 mV worst
      - 
      - 0 mV
-     - sense, CI
+     - sense, sim
    * - Read swing at sense enable, smaller of two reads
      - ss_105C_1v62, 20 samples
-     - 196.7 mV smallest
+     - 190.6 mV smallest
      - 
      - 60 mV
-     - sense, CI
+     - sense, sim
    * - Sense amplifier offset sigma
      - ss_105C_1v62, 20 samples
-     - 7.06 mV
+     - 5.84 mV
      - 
      - 10 mV
-     - sense, CI
+     - sense, sim
    * - Lowest bitline from RELEASE to READY
      - tt_025C_1v80, two samples
      - -34.7 mV
@@ -385,10 +390,10 @@ weights and skew from the calibration dies of section 5.
      - signature, CI
    * - Write window left after the cell flips
      - five corners, two samples
-     - 58.6 % (fs) to 82.2 % (sf)
+     - 56.6 % (fs) to 84.9 % (sf)
      - 
      - 30 %
-     - macro, CI
+     - macro, sim
    * - Extracted q and qb capacitance, largest difference
      - drawn column
      - 0.73 %
@@ -396,17 +401,19 @@ weights and skew from the calibration dies of section 5.
      - 2 %
      - column, CI
    * - Power-down current
-     - tt, 1.8 V, 85 C
-     - 0.68 uA
+     - tt, 1.8 V, 85 C, clock stopped
+     - 0.73 uA
      - 
      - 1 uA (stretch)
-     - standby, CI
+     - standby, sim
 
-The logic's rows come from the same run. The self-checking RTL bench and the
-gate-level reset test report 0 failures and 0 unknown outputs, and the stock
-OpenROAD flow routes keel_logic with 0 violations, 5.051 ns of setup
-slack and 0.263 ns of hold slack at the slow and fast Liberty corners with
-a 5 % derate (bench flow).
+The logic's rows come from ``signoff sim`` of the logic and flow benches at
+commit 891f48d. The self-checking RTL bench and the gate-level reset test,
+on the synthesised and on the routed netlist, report 0 failures and 0
+unknown outputs, and the stock OpenROAD flow routes keel_logic with 0
+violations, 0.232 ns of setup slack (the register step against aclk at
+ss_100C_1v60) and 0.273 ns of hold slack with a 5 % derate, timed one
+Liberty corner at a time (bench flow).
 
 5. Signature model
 ==================

@@ -491,7 +491,7 @@ the read took 3.24 ns, but open rose only 0.17 ns after rd, and the read and
 write gating act at open (design review F1). The two stages after release are
 now 0.4 um long, so that open rises 0.50 ns after rd and col_en 0.88 ns after
 row and col at that point, and wen also waits for precharge to be off
-(design review F3). The read then takes 3.61 ns there, and 1.61 to 3.54 ns at
-the five corners (``signoff sim`` of bench read, routed logic, extracted
-column and slice), within the 4.0 ns limit but 0.21 ns over the design
-target of 3.4 ns at the slowest point.
+(design review F3). The read then takes 3.63 ns there (doc/crossings.rst), and
+1.60 to 3.54 ns at the five corners (``signoff sim`` of bench read at commit
+891f48d, routed logic, extracted column and slice), within the 4.0 ns limit
+but 0.23 ns over the design target of 3.4 ns at the slowest point.
