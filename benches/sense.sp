@@ -18,23 +18,35 @@ vbench  vddb 0 {vdd}
 * Clock and inputs
 * ----------------------------------------------------------------------------
 
-* The clock starts high, as after a rising edge at 0 ns, and rises again at
-* 10 ns and every 10 ns after. Every input changes 2 ns after a rising edge,
-* as the flow's input delay allows, rst_n included.
-vclk     clk_in     0 pulse({vdd} 0 4.95n 0.1n 0.1n 4.9n 10n)
+* The clock starts high, as after a rising edge at 0 ns. It runs at 4 ns
+* through the wake, rising at 7, 11, 15, 19 and 23 ns, and at 10 ns for the
+* reads, rising at 33 and 43 ns. The short cycles matter only to the logic,
+* because the header and array are held on and keel_timing is gated off until
+* ready, and the sequencer still steps correctly on a 2.2 ns clock at every
+* corner of the bench. The first falling edge stays at 5 ns to give the rst_n
+* release its recovery time. Every input changes 2 ns after a rising edge, as
+* the flow's input delay allows, rst_n included.
+vclk     clk_in     0 pwl(0     {vdd}  4.95n {vdd}  5.05n 0      6.95n 0      7.05n {vdd}
++                          8.95n {vdd}  9.05n 0      10.95n 0     11.05n {vdd}
++                          12.95n {vdd} 13.05n 0     14.95n 0     15.05n {vdd}
++                          16.95n {vdd} 17.05n 0     18.95n 0     19.05n {vdd}
++                          20.95n {vdd} 21.05n 0     22.95n 0     23.05n {vdd}
++                          27.95n {vdd} 28.05n 0     32.95n 0     33.05n {vdd}
++                          37.95n {vdd} 38.05n 0     42.95n 0     43.05n {vdd}
++                          47.95n {vdd} 48.05n 0)
 xbuf_clk clk_in     0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
 
-* reset released at 2 ns, wake sampled in DOWN at 20 ns, READY from 50 ns
+* reset released at 2 ns, wake sampled in DOWN at 11 ns, READY from 23 ns
 vrst_n   rst_n_in   0 pwl(0 0  2n 0  2.1n {vdd})
-vwake    wake_in    0 pwl(0 0  12n 0  12.1n {vdd})
+vwake    wake_in    0 pwl(0 0  9n 0  9.1n {vdd})
 
-* word 33 (row 8, column 1) at 60 ns, word 26 (row 6, column 2) at 70 ns
-vce      ce_in      0 pwl(0 0  52n 0  52.1n {vdd}  72n {vdd}  72.1n 0)
-vaddr0   addr0_in   0 pwl(0 0  52n 0  52.1n {vdd}  62n {vdd}  62.1n 0)
-vaddr1   addr1_in   0 pwl(0 0  62n 0  62.1n {vdd})
-vaddr3   addr3_in   0 pwl(0 0  62n 0  62.1n {vdd})
-vaddr4   addr4_in   0 pwl(0 0  62n 0  62.1n {vdd})
-vaddr5   addr5_in   0 pwl(0 0  52n 0  52.1n {vdd}  62n {vdd}  62.1n 0)
+* word 33 (row 8, column 1) at 33 ns, word 26 (row 6, column 2) at 43 ns
+vce      ce_in      0 pwl(0 0  25n 0  25.1n {vdd}  45n {vdd}  45.1n 0)
+vaddr0   addr0_in   0 pwl(0 0  25n 0  25.1n {vdd}  35n {vdd}  35.1n 0)
+vaddr1   addr1_in   0 pwl(0 0  35n 0  35.1n {vdd})
+vaddr3   addr3_in   0 pwl(0 0  35n 0  35.1n {vdd})
+vaddr4   addr4_in   0 pwl(0 0  35n 0  35.1n {vdd})
+vaddr5   addr5_in   0 pwl(0 0  25n 0  25.1n {vdd}  35n {vdd}  35.1n 0)
 
 xbuf_rst_n rst_n_in 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
 xbuf_wake  wake_in  0 0 vddb vddb wake  sky130_fd_sc_hd__buf_2
@@ -435,12 +447,12 @@ let sense_delay_ns = 0
 * Reads
 * ----------------------------------------------------------------------------
 
-tran 50p 74n
+tran 50p 47n
 
 * A failed measure keeps its old value, so every result is preset to a value
 * it cannot take and checked before use.
 let ready_read = -1
-meas tran ready_read find v(ready) at=60n > /dev/null
+meas tran ready_read find v(ready) at=33n > /dev/null
 if ready_read lt half
   echo "error: ready low at the first read"
   quit 2
@@ -452,11 +464,11 @@ let t_dout1 = -1
 meas tran t_sae1  when v(sae)=$&half  rise=1 > /dev/null
 meas tran t_sae0  when v(sae)=$&half  rise=2 > /dev/null
 meas tran t_dout1 when v(dout0)=$&half rise=1 > /dev/null
-if t_sae1 lt 60e-9 or t_sae1 gt 70e-9 or t_sae0 lt 70e-9
+if t_sae1 lt 33e-9 or t_sae1 gt 43e-9 or t_sae0 lt 43e-9
   echo "error: sense enable missing in a read"
   quit 2
 end
-if t_dout1 lt t_sae1 or t_dout1 gt 70e-9
+if t_dout1 lt t_sae1 or t_dout1 gt 43e-9
   echo "error: dout did not rise in the read of the 1"
   quit 2
 end
