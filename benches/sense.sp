@@ -153,280 +153,278 @@ cdout3 dout3 0 10f
 * cells
 * Word 33 (row 8, column 1) holds a 1 and word 26 (row 6, column 2) a 0 in
 * bit 0. The other cells of those two columns hold the opposite value, so
-* their leakage works against the read. Only the storage node q of each cell
-* is set, and its own inverter sets qb, because ngspice walks every node of
-* the circuit for each .ic node in every iteration of the operating point.
-.ic v(xcol0.xbit0.q)=0
-.ic v(xcol0.xbit1.q)={vdd}
-.ic v(xcol0.xbit2.q)=0
-.ic v(xcol0.xbit3.q)={vdd}
-.ic v(xcol0.xbit4.q)=0
-.ic v(xcol0.xbit5.q)={vdd}
-.ic v(xcol0.xbit6.q)=0
-.ic v(xcol0.xbit7.q)={vdd}
-.ic v(xcol0.xbit8.q)=0
-.ic v(xcol0.xbit9.q)={vdd}
-.ic v(xcol0.xbit10.q)=0
-.ic v(xcol0.xbit11.q)={vdd}
-.ic v(xcol0.xbit12.q)=0
-.ic v(xcol0.xbit13.q)={vdd}
-.ic v(xcol0.xbit14.q)=0
-.ic v(xcol0.xbit15.q)={vdd}
+* their leakage works against the read.
+.ic v(xcol0.xbit0.q)=0           v(xcol0.xbit0.qb)={vdd}
+.ic v(xcol0.xbit1.q)={vdd}       v(xcol0.xbit1.qb)=0
+.ic v(xcol0.xbit2.q)=0           v(xcol0.xbit2.qb)={vdd}
+.ic v(xcol0.xbit3.q)={vdd}       v(xcol0.xbit3.qb)=0
+.ic v(xcol0.xbit4.q)=0           v(xcol0.xbit4.qb)={vdd}
+.ic v(xcol0.xbit5.q)={vdd}       v(xcol0.xbit5.qb)=0
+.ic v(xcol0.xbit6.q)=0           v(xcol0.xbit6.qb)={vdd}
+.ic v(xcol0.xbit7.q)={vdd}       v(xcol0.xbit7.qb)=0
+.ic v(xcol0.xbit8.q)=0           v(xcol0.xbit8.qb)={vdd}
+.ic v(xcol0.xbit9.q)={vdd}       v(xcol0.xbit9.qb)=0
+.ic v(xcol0.xbit10.q)=0          v(xcol0.xbit10.qb)={vdd}
+.ic v(xcol0.xbit11.q)={vdd}      v(xcol0.xbit11.qb)=0
+.ic v(xcol0.xbit12.q)=0          v(xcol0.xbit12.qb)={vdd}
+.ic v(xcol0.xbit13.q)={vdd}      v(xcol0.xbit13.qb)=0
+.ic v(xcol0.xbit14.q)=0          v(xcol0.xbit14.qb)={vdd}
+.ic v(xcol0.xbit15.q)={vdd}      v(xcol0.xbit15.qb)=0
 
-.ic v(xcol1.xbit0.q)=0
-.ic v(xcol1.xbit1.q)=0
-.ic v(xcol1.xbit2.q)=0
-.ic v(xcol1.xbit3.q)=0
-.ic v(xcol1.xbit4.q)=0
-.ic v(xcol1.xbit5.q)=0
-.ic v(xcol1.xbit6.q)=0
-.ic v(xcol1.xbit7.q)=0
-.ic v(xcol1.xbit8.q)={vdd}
-.ic v(xcol1.xbit9.q)=0
-.ic v(xcol1.xbit10.q)=0
-.ic v(xcol1.xbit11.q)=0
-.ic v(xcol1.xbit12.q)=0
-.ic v(xcol1.xbit13.q)=0
-.ic v(xcol1.xbit14.q)=0
-.ic v(xcol1.xbit15.q)=0
+.ic v(xcol1.xbit0.q)=0           v(xcol1.xbit0.qb)={vdd}
+.ic v(xcol1.xbit1.q)=0           v(xcol1.xbit1.qb)={vdd}
+.ic v(xcol1.xbit2.q)=0           v(xcol1.xbit2.qb)={vdd}
+.ic v(xcol1.xbit3.q)=0           v(xcol1.xbit3.qb)={vdd}
+.ic v(xcol1.xbit4.q)=0           v(xcol1.xbit4.qb)={vdd}
+.ic v(xcol1.xbit5.q)=0           v(xcol1.xbit5.qb)={vdd}
+.ic v(xcol1.xbit6.q)=0           v(xcol1.xbit6.qb)={vdd}
+.ic v(xcol1.xbit7.q)=0           v(xcol1.xbit7.qb)={vdd}
+.ic v(xcol1.xbit8.q)={vdd}       v(xcol1.xbit8.qb)=0
+.ic v(xcol1.xbit9.q)=0           v(xcol1.xbit9.qb)={vdd}
+.ic v(xcol1.xbit10.q)=0          v(xcol1.xbit10.qb)={vdd}
+.ic v(xcol1.xbit11.q)=0          v(xcol1.xbit11.qb)={vdd}
+.ic v(xcol1.xbit12.q)=0          v(xcol1.xbit12.qb)={vdd}
+.ic v(xcol1.xbit13.q)=0          v(xcol1.xbit13.qb)={vdd}
+.ic v(xcol1.xbit14.q)=0          v(xcol1.xbit14.qb)={vdd}
+.ic v(xcol1.xbit15.q)=0          v(xcol1.xbit15.qb)={vdd}
 
-.ic v(xcol2.xbit0.q)={vdd}
-.ic v(xcol2.xbit1.q)={vdd}
-.ic v(xcol2.xbit2.q)={vdd}
-.ic v(xcol2.xbit3.q)={vdd}
-.ic v(xcol2.xbit4.q)={vdd}
-.ic v(xcol2.xbit5.q)={vdd}
-.ic v(xcol2.xbit6.q)=0
-.ic v(xcol2.xbit7.q)={vdd}
-.ic v(xcol2.xbit8.q)={vdd}
-.ic v(xcol2.xbit9.q)={vdd}
-.ic v(xcol2.xbit10.q)={vdd}
-.ic v(xcol2.xbit11.q)={vdd}
-.ic v(xcol2.xbit12.q)={vdd}
-.ic v(xcol2.xbit13.q)={vdd}
-.ic v(xcol2.xbit14.q)={vdd}
-.ic v(xcol2.xbit15.q)={vdd}
+.ic v(xcol2.xbit0.q)={vdd}       v(xcol2.xbit0.qb)=0
+.ic v(xcol2.xbit1.q)={vdd}       v(xcol2.xbit1.qb)=0
+.ic v(xcol2.xbit2.q)={vdd}       v(xcol2.xbit2.qb)=0
+.ic v(xcol2.xbit3.q)={vdd}       v(xcol2.xbit3.qb)=0
+.ic v(xcol2.xbit4.q)={vdd}       v(xcol2.xbit4.qb)=0
+.ic v(xcol2.xbit5.q)={vdd}       v(xcol2.xbit5.qb)=0
+.ic v(xcol2.xbit6.q)=0           v(xcol2.xbit6.qb)={vdd}
+.ic v(xcol2.xbit7.q)={vdd}       v(xcol2.xbit7.qb)=0
+.ic v(xcol2.xbit8.q)={vdd}       v(xcol2.xbit8.qb)=0
+.ic v(xcol2.xbit9.q)={vdd}       v(xcol2.xbit9.qb)=0
+.ic v(xcol2.xbit10.q)={vdd}      v(xcol2.xbit10.qb)=0
+.ic v(xcol2.xbit11.q)={vdd}      v(xcol2.xbit11.qb)=0
+.ic v(xcol2.xbit12.q)={vdd}      v(xcol2.xbit12.qb)=0
+.ic v(xcol2.xbit13.q)={vdd}      v(xcol2.xbit13.qb)=0
+.ic v(xcol2.xbit14.q)={vdd}      v(xcol2.xbit14.qb)=0
+.ic v(xcol2.xbit15.q)={vdd}      v(xcol2.xbit15.qb)=0
 
-.ic v(xcol3.xbit0.q)={vdd}
-.ic v(xcol3.xbit1.q)=0
-.ic v(xcol3.xbit2.q)={vdd}
-.ic v(xcol3.xbit3.q)=0
-.ic v(xcol3.xbit4.q)={vdd}
-.ic v(xcol3.xbit5.q)=0
-.ic v(xcol3.xbit6.q)={vdd}
-.ic v(xcol3.xbit7.q)=0
-.ic v(xcol3.xbit8.q)={vdd}
-.ic v(xcol3.xbit9.q)=0
-.ic v(xcol3.xbit10.q)={vdd}
-.ic v(xcol3.xbit11.q)=0
-.ic v(xcol3.xbit12.q)={vdd}
-.ic v(xcol3.xbit13.q)=0
-.ic v(xcol3.xbit14.q)={vdd}
-.ic v(xcol3.xbit15.q)=0
+.ic v(xcol3.xbit0.q)={vdd}       v(xcol3.xbit0.qb)=0
+.ic v(xcol3.xbit1.q)=0           v(xcol3.xbit1.qb)={vdd}
+.ic v(xcol3.xbit2.q)={vdd}       v(xcol3.xbit2.qb)=0
+.ic v(xcol3.xbit3.q)=0           v(xcol3.xbit3.qb)={vdd}
+.ic v(xcol3.xbit4.q)={vdd}       v(xcol3.xbit4.qb)=0
+.ic v(xcol3.xbit5.q)=0           v(xcol3.xbit5.qb)={vdd}
+.ic v(xcol3.xbit6.q)={vdd}       v(xcol3.xbit6.qb)=0
+.ic v(xcol3.xbit7.q)=0           v(xcol3.xbit7.qb)={vdd}
+.ic v(xcol3.xbit8.q)={vdd}       v(xcol3.xbit8.qb)=0
+.ic v(xcol3.xbit9.q)=0           v(xcol3.xbit9.qb)={vdd}
+.ic v(xcol3.xbit10.q)={vdd}      v(xcol3.xbit10.qb)=0
+.ic v(xcol3.xbit11.q)=0          v(xcol3.xbit11.qb)={vdd}
+.ic v(xcol3.xbit12.q)={vdd}      v(xcol3.xbit12.qb)=0
+.ic v(xcol3.xbit13.q)=0          v(xcol3.xbit13.qb)={vdd}
+.ic v(xcol3.xbit14.q)={vdd}      v(xcol3.xbit14.qb)=0
+.ic v(xcol3.xbit15.q)=0          v(xcol3.xbit15.qb)={vdd}
 
-.ic v(xcol4.xbit0.q)=0
-.ic v(xcol4.xbit1.q)={vdd}
-.ic v(xcol4.xbit2.q)=0
-.ic v(xcol4.xbit3.q)={vdd}
-.ic v(xcol4.xbit4.q)=0
-.ic v(xcol4.xbit5.q)={vdd}
-.ic v(xcol4.xbit6.q)=0
-.ic v(xcol4.xbit7.q)={vdd}
-.ic v(xcol4.xbit8.q)=0
-.ic v(xcol4.xbit9.q)={vdd}
-.ic v(xcol4.xbit10.q)=0
-.ic v(xcol4.xbit11.q)={vdd}
-.ic v(xcol4.xbit12.q)=0
-.ic v(xcol4.xbit13.q)={vdd}
-.ic v(xcol4.xbit14.q)=0
-.ic v(xcol4.xbit15.q)={vdd}
+.ic v(xcol4.xbit0.q)=0           v(xcol4.xbit0.qb)={vdd}
+.ic v(xcol4.xbit1.q)={vdd}       v(xcol4.xbit1.qb)=0
+.ic v(xcol4.xbit2.q)=0           v(xcol4.xbit2.qb)={vdd}
+.ic v(xcol4.xbit3.q)={vdd}       v(xcol4.xbit3.qb)=0
+.ic v(xcol4.xbit4.q)=0           v(xcol4.xbit4.qb)={vdd}
+.ic v(xcol4.xbit5.q)={vdd}       v(xcol4.xbit5.qb)=0
+.ic v(xcol4.xbit6.q)=0           v(xcol4.xbit6.qb)={vdd}
+.ic v(xcol4.xbit7.q)={vdd}       v(xcol4.xbit7.qb)=0
+.ic v(xcol4.xbit8.q)=0           v(xcol4.xbit8.qb)={vdd}
+.ic v(xcol4.xbit9.q)={vdd}       v(xcol4.xbit9.qb)=0
+.ic v(xcol4.xbit10.q)=0          v(xcol4.xbit10.qb)={vdd}
+.ic v(xcol4.xbit11.q)={vdd}      v(xcol4.xbit11.qb)=0
+.ic v(xcol4.xbit12.q)=0          v(xcol4.xbit12.qb)={vdd}
+.ic v(xcol4.xbit13.q)={vdd}      v(xcol4.xbit13.qb)=0
+.ic v(xcol4.xbit14.q)=0          v(xcol4.xbit14.qb)={vdd}
+.ic v(xcol4.xbit15.q)={vdd}      v(xcol4.xbit15.qb)=0
 
-.ic v(xcol5.xbit0.q)={vdd}
-.ic v(xcol5.xbit1.q)=0
-.ic v(xcol5.xbit2.q)={vdd}
-.ic v(xcol5.xbit3.q)=0
-.ic v(xcol5.xbit4.q)={vdd}
-.ic v(xcol5.xbit5.q)=0
-.ic v(xcol5.xbit6.q)={vdd}
-.ic v(xcol5.xbit7.q)=0
-.ic v(xcol5.xbit8.q)={vdd}
-.ic v(xcol5.xbit9.q)=0
-.ic v(xcol5.xbit10.q)={vdd}
-.ic v(xcol5.xbit11.q)=0
-.ic v(xcol5.xbit12.q)={vdd}
-.ic v(xcol5.xbit13.q)=0
-.ic v(xcol5.xbit14.q)={vdd}
-.ic v(xcol5.xbit15.q)=0
+.ic v(xcol5.xbit0.q)={vdd}       v(xcol5.xbit0.qb)=0
+.ic v(xcol5.xbit1.q)=0           v(xcol5.xbit1.qb)={vdd}
+.ic v(xcol5.xbit2.q)={vdd}       v(xcol5.xbit2.qb)=0
+.ic v(xcol5.xbit3.q)=0           v(xcol5.xbit3.qb)={vdd}
+.ic v(xcol5.xbit4.q)={vdd}       v(xcol5.xbit4.qb)=0
+.ic v(xcol5.xbit5.q)=0           v(xcol5.xbit5.qb)={vdd}
+.ic v(xcol5.xbit6.q)={vdd}       v(xcol5.xbit6.qb)=0
+.ic v(xcol5.xbit7.q)=0           v(xcol5.xbit7.qb)={vdd}
+.ic v(xcol5.xbit8.q)={vdd}       v(xcol5.xbit8.qb)=0
+.ic v(xcol5.xbit9.q)=0           v(xcol5.xbit9.qb)={vdd}
+.ic v(xcol5.xbit10.q)={vdd}      v(xcol5.xbit10.qb)=0
+.ic v(xcol5.xbit11.q)=0          v(xcol5.xbit11.qb)={vdd}
+.ic v(xcol5.xbit12.q)={vdd}      v(xcol5.xbit12.qb)=0
+.ic v(xcol5.xbit13.q)=0          v(xcol5.xbit13.qb)={vdd}
+.ic v(xcol5.xbit14.q)={vdd}      v(xcol5.xbit14.qb)=0
+.ic v(xcol5.xbit15.q)=0          v(xcol5.xbit15.qb)={vdd}
 
-.ic v(xcol6.xbit0.q)=0
-.ic v(xcol6.xbit1.q)={vdd}
-.ic v(xcol6.xbit2.q)=0
-.ic v(xcol6.xbit3.q)={vdd}
-.ic v(xcol6.xbit4.q)=0
-.ic v(xcol6.xbit5.q)={vdd}
-.ic v(xcol6.xbit6.q)=0
-.ic v(xcol6.xbit7.q)={vdd}
-.ic v(xcol6.xbit8.q)=0
-.ic v(xcol6.xbit9.q)={vdd}
-.ic v(xcol6.xbit10.q)=0
-.ic v(xcol6.xbit11.q)={vdd}
-.ic v(xcol6.xbit12.q)=0
-.ic v(xcol6.xbit13.q)={vdd}
-.ic v(xcol6.xbit14.q)=0
-.ic v(xcol6.xbit15.q)={vdd}
+.ic v(xcol6.xbit0.q)=0           v(xcol6.xbit0.qb)={vdd}
+.ic v(xcol6.xbit1.q)={vdd}       v(xcol6.xbit1.qb)=0
+.ic v(xcol6.xbit2.q)=0           v(xcol6.xbit2.qb)={vdd}
+.ic v(xcol6.xbit3.q)={vdd}       v(xcol6.xbit3.qb)=0
+.ic v(xcol6.xbit4.q)=0           v(xcol6.xbit4.qb)={vdd}
+.ic v(xcol6.xbit5.q)={vdd}       v(xcol6.xbit5.qb)=0
+.ic v(xcol6.xbit6.q)=0           v(xcol6.xbit6.qb)={vdd}
+.ic v(xcol6.xbit7.q)={vdd}       v(xcol6.xbit7.qb)=0
+.ic v(xcol6.xbit8.q)=0           v(xcol6.xbit8.qb)={vdd}
+.ic v(xcol6.xbit9.q)={vdd}       v(xcol6.xbit9.qb)=0
+.ic v(xcol6.xbit10.q)=0          v(xcol6.xbit10.qb)={vdd}
+.ic v(xcol6.xbit11.q)={vdd}      v(xcol6.xbit11.qb)=0
+.ic v(xcol6.xbit12.q)=0          v(xcol6.xbit12.qb)={vdd}
+.ic v(xcol6.xbit13.q)={vdd}      v(xcol6.xbit13.qb)=0
+.ic v(xcol6.xbit14.q)=0          v(xcol6.xbit14.qb)={vdd}
+.ic v(xcol6.xbit15.q)={vdd}      v(xcol6.xbit15.qb)=0
 
-.ic v(xcol7.xbit0.q)={vdd}
-.ic v(xcol7.xbit1.q)=0
-.ic v(xcol7.xbit2.q)={vdd}
-.ic v(xcol7.xbit3.q)=0
-.ic v(xcol7.xbit4.q)={vdd}
-.ic v(xcol7.xbit5.q)=0
-.ic v(xcol7.xbit6.q)={vdd}
-.ic v(xcol7.xbit7.q)=0
-.ic v(xcol7.xbit8.q)={vdd}
-.ic v(xcol7.xbit9.q)=0
-.ic v(xcol7.xbit10.q)={vdd}
-.ic v(xcol7.xbit11.q)=0
-.ic v(xcol7.xbit12.q)={vdd}
-.ic v(xcol7.xbit13.q)=0
-.ic v(xcol7.xbit14.q)={vdd}
-.ic v(xcol7.xbit15.q)=0
+.ic v(xcol7.xbit0.q)={vdd}       v(xcol7.xbit0.qb)=0
+.ic v(xcol7.xbit1.q)=0           v(xcol7.xbit1.qb)={vdd}
+.ic v(xcol7.xbit2.q)={vdd}       v(xcol7.xbit2.qb)=0
+.ic v(xcol7.xbit3.q)=0           v(xcol7.xbit3.qb)={vdd}
+.ic v(xcol7.xbit4.q)={vdd}       v(xcol7.xbit4.qb)=0
+.ic v(xcol7.xbit5.q)=0           v(xcol7.xbit5.qb)={vdd}
+.ic v(xcol7.xbit6.q)={vdd}       v(xcol7.xbit6.qb)=0
+.ic v(xcol7.xbit7.q)=0           v(xcol7.xbit7.qb)={vdd}
+.ic v(xcol7.xbit8.q)={vdd}       v(xcol7.xbit8.qb)=0
+.ic v(xcol7.xbit9.q)=0           v(xcol7.xbit9.qb)={vdd}
+.ic v(xcol7.xbit10.q)={vdd}      v(xcol7.xbit10.qb)=0
+.ic v(xcol7.xbit11.q)=0          v(xcol7.xbit11.qb)={vdd}
+.ic v(xcol7.xbit12.q)={vdd}      v(xcol7.xbit12.qb)=0
+.ic v(xcol7.xbit13.q)=0          v(xcol7.xbit13.qb)={vdd}
+.ic v(xcol7.xbit14.q)={vdd}      v(xcol7.xbit14.qb)=0
+.ic v(xcol7.xbit15.q)=0          v(xcol7.xbit15.qb)={vdd}
 
-.ic v(xcol8.xbit0.q)=0
-.ic v(xcol8.xbit1.q)={vdd}
-.ic v(xcol8.xbit2.q)=0
-.ic v(xcol8.xbit3.q)={vdd}
-.ic v(xcol8.xbit4.q)=0
-.ic v(xcol8.xbit5.q)={vdd}
-.ic v(xcol8.xbit6.q)=0
-.ic v(xcol8.xbit7.q)={vdd}
-.ic v(xcol8.xbit8.q)=0
-.ic v(xcol8.xbit9.q)={vdd}
-.ic v(xcol8.xbit10.q)=0
-.ic v(xcol8.xbit11.q)={vdd}
-.ic v(xcol8.xbit12.q)=0
-.ic v(xcol8.xbit13.q)={vdd}
-.ic v(xcol8.xbit14.q)=0
-.ic v(xcol8.xbit15.q)={vdd}
+.ic v(xcol8.xbit0.q)=0           v(xcol8.xbit0.qb)={vdd}
+.ic v(xcol8.xbit1.q)={vdd}       v(xcol8.xbit1.qb)=0
+.ic v(xcol8.xbit2.q)=0           v(xcol8.xbit2.qb)={vdd}
+.ic v(xcol8.xbit3.q)={vdd}       v(xcol8.xbit3.qb)=0
+.ic v(xcol8.xbit4.q)=0           v(xcol8.xbit4.qb)={vdd}
+.ic v(xcol8.xbit5.q)={vdd}       v(xcol8.xbit5.qb)=0
+.ic v(xcol8.xbit6.q)=0           v(xcol8.xbit6.qb)={vdd}
+.ic v(xcol8.xbit7.q)={vdd}       v(xcol8.xbit7.qb)=0
+.ic v(xcol8.xbit8.q)=0           v(xcol8.xbit8.qb)={vdd}
+.ic v(xcol8.xbit9.q)={vdd}       v(xcol8.xbit9.qb)=0
+.ic v(xcol8.xbit10.q)=0          v(xcol8.xbit10.qb)={vdd}
+.ic v(xcol8.xbit11.q)={vdd}      v(xcol8.xbit11.qb)=0
+.ic v(xcol8.xbit12.q)=0          v(xcol8.xbit12.qb)={vdd}
+.ic v(xcol8.xbit13.q)={vdd}      v(xcol8.xbit13.qb)=0
+.ic v(xcol8.xbit14.q)=0          v(xcol8.xbit14.qb)={vdd}
+.ic v(xcol8.xbit15.q)={vdd}      v(xcol8.xbit15.qb)=0
 
-.ic v(xcol9.xbit0.q)={vdd}
-.ic v(xcol9.xbit1.q)=0
-.ic v(xcol9.xbit2.q)={vdd}
-.ic v(xcol9.xbit3.q)=0
-.ic v(xcol9.xbit4.q)={vdd}
-.ic v(xcol9.xbit5.q)=0
-.ic v(xcol9.xbit6.q)={vdd}
-.ic v(xcol9.xbit7.q)=0
-.ic v(xcol9.xbit8.q)={vdd}
-.ic v(xcol9.xbit9.q)=0
-.ic v(xcol9.xbit10.q)={vdd}
-.ic v(xcol9.xbit11.q)=0
-.ic v(xcol9.xbit12.q)={vdd}
-.ic v(xcol9.xbit13.q)=0
-.ic v(xcol9.xbit14.q)={vdd}
-.ic v(xcol9.xbit15.q)=0
+.ic v(xcol9.xbit0.q)={vdd}       v(xcol9.xbit0.qb)=0
+.ic v(xcol9.xbit1.q)=0           v(xcol9.xbit1.qb)={vdd}
+.ic v(xcol9.xbit2.q)={vdd}       v(xcol9.xbit2.qb)=0
+.ic v(xcol9.xbit3.q)=0           v(xcol9.xbit3.qb)={vdd}
+.ic v(xcol9.xbit4.q)={vdd}       v(xcol9.xbit4.qb)=0
+.ic v(xcol9.xbit5.q)=0           v(xcol9.xbit5.qb)={vdd}
+.ic v(xcol9.xbit6.q)={vdd}       v(xcol9.xbit6.qb)=0
+.ic v(xcol9.xbit7.q)=0           v(xcol9.xbit7.qb)={vdd}
+.ic v(xcol9.xbit8.q)={vdd}       v(xcol9.xbit8.qb)=0
+.ic v(xcol9.xbit9.q)=0           v(xcol9.xbit9.qb)={vdd}
+.ic v(xcol9.xbit10.q)={vdd}      v(xcol9.xbit10.qb)=0
+.ic v(xcol9.xbit11.q)=0          v(xcol9.xbit11.qb)={vdd}
+.ic v(xcol9.xbit12.q)={vdd}      v(xcol9.xbit12.qb)=0
+.ic v(xcol9.xbit13.q)=0          v(xcol9.xbit13.qb)={vdd}
+.ic v(xcol9.xbit14.q)={vdd}      v(xcol9.xbit14.qb)=0
+.ic v(xcol9.xbit15.q)=0          v(xcol9.xbit15.qb)={vdd}
 
-.ic v(xcol10.xbit0.q)=0
-.ic v(xcol10.xbit1.q)={vdd}
-.ic v(xcol10.xbit2.q)=0
-.ic v(xcol10.xbit3.q)={vdd}
-.ic v(xcol10.xbit4.q)=0
-.ic v(xcol10.xbit5.q)={vdd}
-.ic v(xcol10.xbit6.q)=0
-.ic v(xcol10.xbit7.q)={vdd}
-.ic v(xcol10.xbit8.q)=0
-.ic v(xcol10.xbit9.q)={vdd}
-.ic v(xcol10.xbit10.q)=0
-.ic v(xcol10.xbit11.q)={vdd}
-.ic v(xcol10.xbit12.q)=0
-.ic v(xcol10.xbit13.q)={vdd}
-.ic v(xcol10.xbit14.q)=0
-.ic v(xcol10.xbit15.q)={vdd}
+.ic v(xcol10.xbit0.q)=0          v(xcol10.xbit0.qb)={vdd}
+.ic v(xcol10.xbit1.q)={vdd}      v(xcol10.xbit1.qb)=0
+.ic v(xcol10.xbit2.q)=0          v(xcol10.xbit2.qb)={vdd}
+.ic v(xcol10.xbit3.q)={vdd}      v(xcol10.xbit3.qb)=0
+.ic v(xcol10.xbit4.q)=0          v(xcol10.xbit4.qb)={vdd}
+.ic v(xcol10.xbit5.q)={vdd}      v(xcol10.xbit5.qb)=0
+.ic v(xcol10.xbit6.q)=0          v(xcol10.xbit6.qb)={vdd}
+.ic v(xcol10.xbit7.q)={vdd}      v(xcol10.xbit7.qb)=0
+.ic v(xcol10.xbit8.q)=0          v(xcol10.xbit8.qb)={vdd}
+.ic v(xcol10.xbit9.q)={vdd}      v(xcol10.xbit9.qb)=0
+.ic v(xcol10.xbit10.q)=0         v(xcol10.xbit10.qb)={vdd}
+.ic v(xcol10.xbit11.q)={vdd}     v(xcol10.xbit11.qb)=0
+.ic v(xcol10.xbit12.q)=0         v(xcol10.xbit12.qb)={vdd}
+.ic v(xcol10.xbit13.q)={vdd}     v(xcol10.xbit13.qb)=0
+.ic v(xcol10.xbit14.q)=0         v(xcol10.xbit14.qb)={vdd}
+.ic v(xcol10.xbit15.q)={vdd}     v(xcol10.xbit15.qb)=0
 
-.ic v(xcol11.xbit0.q)={vdd}
-.ic v(xcol11.xbit1.q)=0
-.ic v(xcol11.xbit2.q)={vdd}
-.ic v(xcol11.xbit3.q)=0
-.ic v(xcol11.xbit4.q)={vdd}
-.ic v(xcol11.xbit5.q)=0
-.ic v(xcol11.xbit6.q)={vdd}
-.ic v(xcol11.xbit7.q)=0
-.ic v(xcol11.xbit8.q)={vdd}
-.ic v(xcol11.xbit9.q)=0
-.ic v(xcol11.xbit10.q)={vdd}
-.ic v(xcol11.xbit11.q)=0
-.ic v(xcol11.xbit12.q)={vdd}
-.ic v(xcol11.xbit13.q)=0
-.ic v(xcol11.xbit14.q)={vdd}
-.ic v(xcol11.xbit15.q)=0
+.ic v(xcol11.xbit0.q)={vdd}      v(xcol11.xbit0.qb)=0
+.ic v(xcol11.xbit1.q)=0          v(xcol11.xbit1.qb)={vdd}
+.ic v(xcol11.xbit2.q)={vdd}      v(xcol11.xbit2.qb)=0
+.ic v(xcol11.xbit3.q)=0          v(xcol11.xbit3.qb)={vdd}
+.ic v(xcol11.xbit4.q)={vdd}      v(xcol11.xbit4.qb)=0
+.ic v(xcol11.xbit5.q)=0          v(xcol11.xbit5.qb)={vdd}
+.ic v(xcol11.xbit6.q)={vdd}      v(xcol11.xbit6.qb)=0
+.ic v(xcol11.xbit7.q)=0          v(xcol11.xbit7.qb)={vdd}
+.ic v(xcol11.xbit8.q)={vdd}      v(xcol11.xbit8.qb)=0
+.ic v(xcol11.xbit9.q)=0          v(xcol11.xbit9.qb)={vdd}
+.ic v(xcol11.xbit10.q)={vdd}     v(xcol11.xbit10.qb)=0
+.ic v(xcol11.xbit11.q)=0         v(xcol11.xbit11.qb)={vdd}
+.ic v(xcol11.xbit12.q)={vdd}     v(xcol11.xbit12.qb)=0
+.ic v(xcol11.xbit13.q)=0         v(xcol11.xbit13.qb)={vdd}
+.ic v(xcol11.xbit14.q)={vdd}     v(xcol11.xbit14.qb)=0
+.ic v(xcol11.xbit15.q)=0         v(xcol11.xbit15.qb)={vdd}
 
-.ic v(xcol12.xbit0.q)=0
-.ic v(xcol12.xbit1.q)={vdd}
-.ic v(xcol12.xbit2.q)=0
-.ic v(xcol12.xbit3.q)={vdd}
-.ic v(xcol12.xbit4.q)=0
-.ic v(xcol12.xbit5.q)={vdd}
-.ic v(xcol12.xbit6.q)=0
-.ic v(xcol12.xbit7.q)={vdd}
-.ic v(xcol12.xbit8.q)=0
-.ic v(xcol12.xbit9.q)={vdd}
-.ic v(xcol12.xbit10.q)=0
-.ic v(xcol12.xbit11.q)={vdd}
-.ic v(xcol12.xbit12.q)=0
-.ic v(xcol12.xbit13.q)={vdd}
-.ic v(xcol12.xbit14.q)=0
-.ic v(xcol12.xbit15.q)={vdd}
+.ic v(xcol12.xbit0.q)=0          v(xcol12.xbit0.qb)={vdd}
+.ic v(xcol12.xbit1.q)={vdd}      v(xcol12.xbit1.qb)=0
+.ic v(xcol12.xbit2.q)=0          v(xcol12.xbit2.qb)={vdd}
+.ic v(xcol12.xbit3.q)={vdd}      v(xcol12.xbit3.qb)=0
+.ic v(xcol12.xbit4.q)=0          v(xcol12.xbit4.qb)={vdd}
+.ic v(xcol12.xbit5.q)={vdd}      v(xcol12.xbit5.qb)=0
+.ic v(xcol12.xbit6.q)=0          v(xcol12.xbit6.qb)={vdd}
+.ic v(xcol12.xbit7.q)={vdd}      v(xcol12.xbit7.qb)=0
+.ic v(xcol12.xbit8.q)=0          v(xcol12.xbit8.qb)={vdd}
+.ic v(xcol12.xbit9.q)={vdd}      v(xcol12.xbit9.qb)=0
+.ic v(xcol12.xbit10.q)=0         v(xcol12.xbit10.qb)={vdd}
+.ic v(xcol12.xbit11.q)={vdd}     v(xcol12.xbit11.qb)=0
+.ic v(xcol12.xbit12.q)=0         v(xcol12.xbit12.qb)={vdd}
+.ic v(xcol12.xbit13.q)={vdd}     v(xcol12.xbit13.qb)=0
+.ic v(xcol12.xbit14.q)=0         v(xcol12.xbit14.qb)={vdd}
+.ic v(xcol12.xbit15.q)={vdd}     v(xcol12.xbit15.qb)=0
 
-.ic v(xcol13.xbit0.q)={vdd}
-.ic v(xcol13.xbit1.q)=0
-.ic v(xcol13.xbit2.q)={vdd}
-.ic v(xcol13.xbit3.q)=0
-.ic v(xcol13.xbit4.q)={vdd}
-.ic v(xcol13.xbit5.q)=0
-.ic v(xcol13.xbit6.q)={vdd}
-.ic v(xcol13.xbit7.q)=0
-.ic v(xcol13.xbit8.q)={vdd}
-.ic v(xcol13.xbit9.q)=0
-.ic v(xcol13.xbit10.q)={vdd}
-.ic v(xcol13.xbit11.q)=0
-.ic v(xcol13.xbit12.q)={vdd}
-.ic v(xcol13.xbit13.q)=0
-.ic v(xcol13.xbit14.q)={vdd}
-.ic v(xcol13.xbit15.q)=0
+.ic v(xcol13.xbit0.q)={vdd}      v(xcol13.xbit0.qb)=0
+.ic v(xcol13.xbit1.q)=0          v(xcol13.xbit1.qb)={vdd}
+.ic v(xcol13.xbit2.q)={vdd}      v(xcol13.xbit2.qb)=0
+.ic v(xcol13.xbit3.q)=0          v(xcol13.xbit3.qb)={vdd}
+.ic v(xcol13.xbit4.q)={vdd}      v(xcol13.xbit4.qb)=0
+.ic v(xcol13.xbit5.q)=0          v(xcol13.xbit5.qb)={vdd}
+.ic v(xcol13.xbit6.q)={vdd}      v(xcol13.xbit6.qb)=0
+.ic v(xcol13.xbit7.q)=0          v(xcol13.xbit7.qb)={vdd}
+.ic v(xcol13.xbit8.q)={vdd}      v(xcol13.xbit8.qb)=0
+.ic v(xcol13.xbit9.q)=0          v(xcol13.xbit9.qb)={vdd}
+.ic v(xcol13.xbit10.q)={vdd}     v(xcol13.xbit10.qb)=0
+.ic v(xcol13.xbit11.q)=0         v(xcol13.xbit11.qb)={vdd}
+.ic v(xcol13.xbit12.q)={vdd}     v(xcol13.xbit12.qb)=0
+.ic v(xcol13.xbit13.q)=0         v(xcol13.xbit13.qb)={vdd}
+.ic v(xcol13.xbit14.q)={vdd}     v(xcol13.xbit14.qb)=0
+.ic v(xcol13.xbit15.q)=0         v(xcol13.xbit15.qb)={vdd}
 
-.ic v(xcol14.xbit0.q)=0
-.ic v(xcol14.xbit1.q)={vdd}
-.ic v(xcol14.xbit2.q)=0
-.ic v(xcol14.xbit3.q)={vdd}
-.ic v(xcol14.xbit4.q)=0
-.ic v(xcol14.xbit5.q)={vdd}
-.ic v(xcol14.xbit6.q)=0
-.ic v(xcol14.xbit7.q)={vdd}
-.ic v(xcol14.xbit8.q)=0
-.ic v(xcol14.xbit9.q)={vdd}
-.ic v(xcol14.xbit10.q)=0
-.ic v(xcol14.xbit11.q)={vdd}
-.ic v(xcol14.xbit12.q)=0
-.ic v(xcol14.xbit13.q)={vdd}
-.ic v(xcol14.xbit14.q)=0
-.ic v(xcol14.xbit15.q)={vdd}
+.ic v(xcol14.xbit0.q)=0          v(xcol14.xbit0.qb)={vdd}
+.ic v(xcol14.xbit1.q)={vdd}      v(xcol14.xbit1.qb)=0
+.ic v(xcol14.xbit2.q)=0          v(xcol14.xbit2.qb)={vdd}
+.ic v(xcol14.xbit3.q)={vdd}      v(xcol14.xbit3.qb)=0
+.ic v(xcol14.xbit4.q)=0          v(xcol14.xbit4.qb)={vdd}
+.ic v(xcol14.xbit5.q)={vdd}      v(xcol14.xbit5.qb)=0
+.ic v(xcol14.xbit6.q)=0          v(xcol14.xbit6.qb)={vdd}
+.ic v(xcol14.xbit7.q)={vdd}      v(xcol14.xbit7.qb)=0
+.ic v(xcol14.xbit8.q)=0          v(xcol14.xbit8.qb)={vdd}
+.ic v(xcol14.xbit9.q)={vdd}      v(xcol14.xbit9.qb)=0
+.ic v(xcol14.xbit10.q)=0         v(xcol14.xbit10.qb)={vdd}
+.ic v(xcol14.xbit11.q)={vdd}     v(xcol14.xbit11.qb)=0
+.ic v(xcol14.xbit12.q)=0         v(xcol14.xbit12.qb)={vdd}
+.ic v(xcol14.xbit13.q)={vdd}     v(xcol14.xbit13.qb)=0
+.ic v(xcol14.xbit14.q)=0         v(xcol14.xbit14.qb)={vdd}
+.ic v(xcol14.xbit15.q)={vdd}     v(xcol14.xbit15.qb)=0
 
-.ic v(xcol15.xbit0.q)={vdd}
-.ic v(xcol15.xbit1.q)=0
-.ic v(xcol15.xbit2.q)={vdd}
-.ic v(xcol15.xbit3.q)=0
-.ic v(xcol15.xbit4.q)={vdd}
-.ic v(xcol15.xbit5.q)=0
-.ic v(xcol15.xbit6.q)={vdd}
-.ic v(xcol15.xbit7.q)=0
-.ic v(xcol15.xbit8.q)={vdd}
-.ic v(xcol15.xbit9.q)=0
-.ic v(xcol15.xbit10.q)={vdd}
-.ic v(xcol15.xbit11.q)=0
-.ic v(xcol15.xbit12.q)={vdd}
-.ic v(xcol15.xbit13.q)=0
-.ic v(xcol15.xbit14.q)={vdd}
-.ic v(xcol15.xbit15.q)=0
+.ic v(xcol15.xbit0.q)={vdd}      v(xcol15.xbit0.qb)=0
+.ic v(xcol15.xbit1.q)=0          v(xcol15.xbit1.qb)={vdd}
+.ic v(xcol15.xbit2.q)={vdd}      v(xcol15.xbit2.qb)=0
+.ic v(xcol15.xbit3.q)=0          v(xcol15.xbit3.qb)={vdd}
+.ic v(xcol15.xbit4.q)={vdd}      v(xcol15.xbit4.qb)=0
+.ic v(xcol15.xbit5.q)=0          v(xcol15.xbit5.qb)={vdd}
+.ic v(xcol15.xbit6.q)={vdd}      v(xcol15.xbit6.qb)=0
+.ic v(xcol15.xbit7.q)=0          v(xcol15.xbit7.qb)={vdd}
+.ic v(xcol15.xbit8.q)={vdd}      v(xcol15.xbit8.qb)=0
+.ic v(xcol15.xbit9.q)=0          v(xcol15.xbit9.qb)={vdd}
+.ic v(xcol15.xbit10.q)={vdd}     v(xcol15.xbit10.qb)=0
+.ic v(xcol15.xbit11.q)=0         v(xcol15.xbit11.qb)={vdd}
+.ic v(xcol15.xbit12.q)={vdd}     v(xcol15.xbit12.qb)=0
+.ic v(xcol15.xbit13.q)=0         v(xcol15.xbit13.qb)={vdd}
+.ic v(xcol15.xbit14.q)={vdd}     v(xcol15.xbit14.qb)=0
+.ic v(xcol15.xbit15.q)=0         v(xcol15.xbit15.qb)={vdd}
 
 * ----------------------------------------------------------------------------
 * Analysis
