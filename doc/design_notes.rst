@@ -495,3 +495,20 @@ row and col at that point, and wen also waits for precharge to be off
 1.60 to 3.54 ns at the five corners (``signoff sim`` of bench read at commit
 891f48d, routed logic, extracted column and slice), within the 4.0 ns limit
 but 0.23 ns over the design target of 3.4 ns at the slowest point.
+
+19. The sense bench slowed by the routed logic
+==============================================
+
+With the routed logic in place of its eight hand-placed registers, the sense
+bench must reset and wake the sequencer before its two reads, and a sample
+took 2.4 to 3.8 CPU-minutes against 0.9 to 1.0 before (``signoff sim`` of
+bench sense at ss_105C_1v62, four samples), most of it a 50 ps step over the
+whole wake and an operating point through 520 preset cell nodes. The wake now
+runs on a 4 ns clock until READY and the reads keep the 10 ns clock on the
+same 50 ps grid, so the figures of the same seed moved by at most 0.16 mV and
+a sample takes about 2.3 to 2.5 CPU-minutes. Presetting only q of each cell
+halved the operating point at ss_105C_1v62 but let a cell flip at
+ff_n40C_1v98, so both nodes stay preset. The bench stays over its budget of
+1 CPU-minute a sample. The figures of the README and the datasheet come from
+the deck that preset q alone (commit 36676b5), which agreed with the final
+deck within 0.16 mV at ss_105C_1v62.
