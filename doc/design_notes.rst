@@ -479,7 +479,7 @@ the buffer that keeps clear apart from clamp. With the host's inputs at 1.0
 to 2.0 ns after the edge, the routed netlist holds 15 buf_2 input buffers
 and one hold delay (on rst_n), where the earlier flow added 33
 clkdlybuf4s15_1 port buffers and 16 dlygate4sd3_1 hold delays. The flow's own report times its corners in
-one session, where aclk takes another corner's latency, so the slack is
+one timing run, where aclk takes another corner's latency, so the slack is
 taken by flow/slack.tcl one corner at a time.
 
 The front of the chain had long channels (0.5 and 0.3 um) so that it

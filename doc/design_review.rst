@@ -377,7 +377,7 @@ The findings, their severity and their fixes are listed below.
        the flow's routed netlist.
      - flow bench, logic_reset, tests/test_flow.py
    * - F5
-     - The flow times its three corners in one session, where aclk takes
+     - The flow times its three corners in one timing run, where aclk takes
        another corner's latency, so its own repair after the move reported
        12 false setup violations and would not repair a real one.
      - Minor

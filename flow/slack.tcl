@@ -2,7 +2,7 @@
 # slack.tcl              Slack of the routed logic at one corner
 # ============================================================================
 # Run by run_flow.sh in the flow's results folder with one Liberty corner
-# loaded. The flow times all its corners in one session, where the forwarded
+# loaded. The flow times all its corners in one timing run, where the forwarded
 # aclk takes its latency from another corner than the data, so its figures
 # are taken here one corner at a time.
 
