@@ -134,7 +134,7 @@ Each simulation is one ngspice process on one thread with device bypass. The tab
 | fault cell_long_pullup | signature, 2 samples | 1.7, 3.4 in all | 2.0 GB | 15 for all faults |
 | fault sequencer_enable_slice | logic | below 0.1 | | 15 for all faults |
 
-The clean-clone run of a4f6df6 took about 269 CPU minutes against the budget of 180 and 48.7 minutes of wall time. The routed logic makes the sense bench about twice as costly a sample, since it must reset and wake the sequencer before its reads, and leaves the macro bench near its earlier cost, so a whole run now comes to about 295 CPU minutes. The macro bench takes about 175 of them (the ten runs of section 3 took 10,482 s), most at the cold corners, whose runs take twice as long as the hot ones with the same pattern. On a two-core machine such a load would take about 148 minutes, over the 120-minute limit of CI. The macro bench is the one to cut. Solver settings did not cut it: on the deck of ff_n40C_1v98 sample 1, a maximum step of 1 ns saved 6 % and moved the write margin from 76.3 to 74.4 %, and gear integration, a shunt of 1 Tohm on every node, abstol of 0.1 nA and trtol of 14 each saved at most 1 %, and most of them moved the write margin or bits of the signature, while chgtol of 1 pC made it slower (runs of the same deck side by side, figures from keel.macro).
+The clean-clone run of a4f6df6 took about 269 CPU minutes against the budget of 180 and 48.7 minutes of wall time. The clean-clone run of fd7d97c, the first with the routed logic in every bench (`bash .ci/run` with an empty HOME, 8 cores), took 54.0 minutes of wall time and ended SIGNOFF OPEN for signoff/keel.toml, with only supply_current failing and in signoff/pending, and SIGNOFF PASS for signoff/keel_core.toml; its figures agree with those of section 3. The routed logic makes the sense bench about twice as costly a sample, since it must reset and wake the sequencer before its reads, and leaves the macro bench near its earlier cost, so a whole run now comes to about 295 CPU minutes. The macro bench takes about 175 of them (the ten runs of section 3 took 10,482 s), most at the cold corners, whose runs take twice as long as the hot ones with the same pattern. On a two-core machine such a load would take about 148 minutes, over the 120-minute limit of CI. The macro bench is the one to cut. Solver settings did not cut it: on the deck of ff_n40C_1v98 sample 1, a maximum step of 1 ns saved 6 % and moved the write margin from 76.3 to 74.4 %, and gear integration, a shunt of 1 Tohm on every node, abstol of 0.1 nA and trtol of 14 each saved at most 1 %, and most of them moved the write margin or bits of the signature, while chgtol of 1 pC made it slower (runs of the same deck side by side, figures from keel.macro).
 
 ## 6. Open items
 
