@@ -503,8 +503,10 @@ flips with the probability that this noise exceeds its offset.
 6. Plots
 ========
 
-The plots below are made by doc/plots.py from the run folders of the
-clean-clone run of section 4.
+The plots below are made by doc/plots.py (``make plots``) from the run
+folders of the clean-clone run of ``bash .ci/run`` at commit fd7d97c, the
+first with the routed logic and the clock-leaf timing. The wake, signature
+and flips plots came out identical to those of commit a4f6df6.
 
 The wake of one die at tt_025C_1v80 (bench signature, sample 1) is shown
 below, with the cells deciding just after the full header turns on.
